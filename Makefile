@@ -18,5 +18,12 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 
+# compile the sequencer for d_cosim
+rtl: build/rtl/gc_ctrl.vvp
+
+build/rtl/gc_ctrl.vvp: rtl/gc_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s gc_ctrl -o $@ $<
+
 clean:
 	rm -rf build

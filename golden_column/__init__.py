@@ -1,0 +1,1 @@
+"""Measurements that golden-column's benches compute after ngspice."""

@@ -1,0 +1,53 @@
+* analog supply current in power-down, clock stopped
+.param vdd=1.8 vddd=1.8 gain=4
+.param rsrc=1k
+
+.include spice/golden_column.spice
+.model gc_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gc_ctrl.vvp"]
+
+* supplies
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PD raised just after the start, since the sequencer only sees an edge;
+* clock low, every pixel phase idle with FD on VRST
+vclk clkd 0 0
+rclk clkd clk {rsrc}
+vpd pdd 0 pwl(0 0 5n 0 7n {vddd})
+rpd pdd pd {rsrc}
+vgain gaind 0 {gain > 3 ? vddd : 0}
+rgain gaind gainp {rsrc}
+vref vrefd 0 1.2
+rref vrefd vref {rsrc}
+vrst rstd 0 {vdd}
+rrst rstd rst {rsrc}
+vbp bpd 0 0
+rbp bpd bp {rsrc}
+vs1 s1d 0 {vdd}
+rs1 s1d s1n {rsrc}
+vs2 s2d 0 {vdd}
+rs2 s2d s2n {rsrc}
+vsel seld 0 0
+rsel seld sel {rsrc}
+vtg tgd 0 0
+rtg tgd tg {rsrc}
+xtg fd tg ppd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cppd ppd 0 2f
+
+* macro, with the 2 pF column line and the output's next stage
+xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gainp vref col vout ready golden_column
+ccol col 0 2p
+xcolsel vout 0 bus 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cbus bus 0 1p
+rbus bus busd 100k
+vbus busd 0 0.9
+
+.control
+tran 10n 20u
+
+* average over the last 10 us, after every node has settled
+meas tran idd avg i(vdd) from=10u to=20u
+let idd_na = -1e9*idd
+echo "idd_na = $&idd_na"
+.endc
+.end
