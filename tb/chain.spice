@@ -2,112 +2,59 @@
 .param vdd=1.8 vddd=1.8 gain=4
 .param qsig=0.87f
 .param rsrc=1k tedge=2n
-.param tpd=0.25u tframe=7u
-.param t1=2.55u t2={t1+tframe} tstop={t2+tframe}
+.param tpd=0.25u t1=2.55u
+.param tstop={t1+2*tframe}
 
-.include spice/golden_column.spice
 .model gc_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gc_ctrl.vvp"]
-
-* supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-
-* clock: rising edges at multiples of 100 ns, phases move on falling edges
-vclk clkd 0 pulse(0 {vddd} 0 {tedge} {tedge} {50n-tedge} 100n)
-rclk clkd clk {rsrc}
+.include tb/common/macro.spice
+.include tb/common/frames.spice
 
 * power-down released early, so READY rises long before the first frame
 vpd pdd 0 pwl(0 {vddd} {tpd} {vddd} {tpd+tedge} 0)
 rpd pdd pd {rsrc}
 
-* gain pin and PGA reference
-vgain gaind 0 {gain > 3 ? vddd : 0}
-rgain gaind gainp {rsrc}
-vref vrefd 0 1.2
-rref vrefd vref {rsrc}
+* dark first frame, then the 100 mV frame
+bphoto 0 q i={qsig/(tamp-tint)*min(floor(max(time-t1, 0)/tframe), 1)*v(intd)}
 
-* pixel phases of two frames, each from its frame start t1 or t2
-vrst rstd 0 pwl(0 {vdd}
-+ {t1+1.3u} {vdd} {t1+1.3u+tedge} 0 {t1+7u} 0 {t1+7u+tedge} {vdd}
-+ {t2+1.3u} {vdd} {t2+1.3u+tedge} 0)
-vtg tgd 0 pwl(0 {vdd}
-+ {t1+0.5u} {vdd} {t1+0.5u+tedge} 0 {t1+1.9u} 0 {t1+1.9u+tedge} {vdd} {t1+2.3u} {vdd} {t1+2.3u+tedge} 0
-+ {t2} 0 {t2+tedge} {vdd}
-+ {t2+0.5u} {vdd} {t2+0.5u+tedge} 0 {t2+1.9u} 0 {t2+1.9u+tedge} {vdd} {t2+2.3u} {vdd} {t2+2.3u+tedge} 0)
-vbp bpd 0 pwl(0 0
-+ {t1+1u} 0 {t1+1u+tedge} {vdd} {t1+2.9u} {vdd} {t1+2.9u+tedge} 0
-+ {t2+1u} 0 {t2+1u+tedge} {vdd} {t2+2.9u} {vdd} {t2+2.9u+tedge} 0)
-vs1 s1d 0 pwl(0 {vdd}
-+ {t1+1u} {vdd} {t1+1u+tedge} 0 {t1+2.8u} 0 {t1+2.8u+tedge} {vdd}
-+ {t2+1u} {vdd} {t2+1u+tedge} 0 {t2+2.8u} 0 {t2+2.8u+tedge} {vdd})
-vs2 s2d 0 pwl(0 {vdd}
-+ {t1+1u} {vdd} {t1+1u+tedge} 0 {t1+1.8u} 0 {t1+1.8u+tedge} {vdd}
-+ {t1+4.3u} {vdd} {t1+4.3u+tedge} 0 {t1+6.8u} 0 {t1+6.8u+tedge} {vdd}
-+ {t2+1u} {vdd} {t2+1u+tedge} 0 {t2+1.8u} 0 {t2+1.8u+tedge} {vdd}
-+ {t2+4.3u} {vdd} {t2+4.3u+tedge} 0 {t2+6.8u} 0 {t2+6.8u+tedge} {vdd})
-vsel seld 0 pwl(0 0
-+ {t1+3u} 0 {t1+3u+tedge} {vdd} {t1+6.8u} {vdd} {t1+6.8u+tedge} 0
-+ {t2+3u} 0 {t2+3u+tedge} {vdd} {t2+6.8u} {vdd} {t2+6.8u+tedge} 0)
-rrst rstd rst {rsrc}
-rtg tgd tg {rsrc}
-rbp bpd bp {rsrc}
-rs1 s1d s1n {rsrc}
-rs2 s2d s2n {rsrc}
-rsel seld sel {rsrc}
-
-* pinned photodiode: charge integrated in a reservoir and moved out of FD
-* through the transfer gate while TG is high, so the transfer is complete
-xtg fd tg ppd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cppd ppd 0 2f
-iphoto 0 q pwl(0 0 {t2+0.5u} 0 {t2+0.5u+tedge} {qsig/0.5u} {t2+1u} {qsig/0.5u} {t2+1u+tedge} 0)
-cq q 0 1p
-btransfer ppd 0 i={50u*v(q)*v(tgd)/vdd}
-bdrain q 0 i={50u*v(q)*v(tgd)/vdd}
-
-* macro, with the 2 pF column line and the output's next stage
-xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gainp vref col vout ready golden_column
-ccol col 0 2p
-xcolsel vout 0 bus 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbus bus 0 1p
-rbus bus busd 100k
-vbus busd 0 0.9
-
-* block copies for the DC secants of A and G_SF: amplifier on, both
-* switches closed, follower selected, FD ramped slowly below the copy's VRST
+* Block copies for the DC secants of A and G_SF: amplifier on, both
+* switches closed, follower selected, FD ramped slowly below the copy's VRST.
 xbiasc vdd 0 0 vbnc vbncc vrstc repc repc gc_bias
 bfdc fdc 0 v={v(vrstc) + 0.05 - 0.45*time/tstop}
 xpixc vdd 0 fdc fdc 0 vdd 0 0 vdd colc gc_pixel
 xsinkc colc vbnc vbncc 0 gc_sink
 
-.csparam t1={t1} t2={t2} tstop={tstop} gain={gain}
+.csparam t1={t1} tframe={tframe} tstop={tstop} gain={gain}
+.csparam ts2={ts2} ts1={ts1} tsel={tsel}
 
 .control
 tran 2n $&tstop
 
-* frame levels
-let tm = t1 + 1.75e-6
+* measure both frames: FD before each sample, C_R before and after the share, the held output
+let t2 = t1 + tframe
+let tm = t1 + ts2 - 50n
 meas tran fdr1 find v(fd) at=$&tm
-let tm = t1 + 2.75e-6
+let tm = t1 + ts1 - 50n
 meas tran fds1 find v(fd) at=$&tm
-let tm = t1 + 6.95e-6
+let tm = t1 + tsel + 3.95u
 meas tran out1 find v(vout) at=$&tm
-let tm = t2 + 1.75e-6
+let tm = t2 + ts2 - 50n
 meas tran fdr2 find v(fd) at=$&tm
-let tm = t2 + 2.75e-6
+let tm = t2 + ts1 - 50n
 meas tran fds2 find v(fd) at=$&tm
-let tm = t2 + 4.2e-6
+let tm = t2 + tsel + 1.2u
 meas tran cr2 find v(xdut.xpix.cr) at=$&tm
-let tm = t2 + 6.5e-6
+let tm = t2 + tsel + 3.5u
 meas tran share2 find v(xdut.xpix.cr) at=$&tm
-let tm = t2 + 6.95e-6
+let tm = t2 + tsel + 3.95u
 meas tran out2 find v(vout) at=$&tm
 
-* DC secants on the block copies
+* take the DC secants from the block copies
 meas tran ampr find v(xpixc.amp) when v(fdc)=$&fdr2
 meas tran amps find v(xpixc.amp) when v(fdc)=$&fds2
 meas tran colr find v(colc) when v(xpixc.cr)=$&cr2
 meas tran cols find v(colc) when v(xpixc.cr)=$&share2
 
+* compare the step against the dark frame with (A/2) G_SF (C1/C2)
 let a = (amps - ampr)/(fdr2 - fds2)
 let g_sf = (cols - colr)/(share2 - cr2)
 let step = (fdr2 - fds2) - (fdr1 - fds1)

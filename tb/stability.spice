@@ -1,21 +1,12 @@
-* column loop stability
+* stability of every feedback loop
 .param vdd=1.8
 .param vddd=1.8
 .param vref=1.2
-.param vcol=0.45
 .option num_threads=1
-
-* bias stand-in, one per loop so that no injection reaches another loop
-.subckt bench_bias VBN VBNC VDD VSS
-ibn VDD VBN 1u
-xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-ibc VDD VBNC 1u
-xdc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-.ends
 
 * PGA column with its loop broken at the OTA's inverting input
 .subckt bench_column PX PY VDD VSS s3=0 g2=0 sh=0
-xbias VBN VBNC VDD VSS bench_bias
+xbias VDD VSS VSS VBN VBNC VRST REP REP gc_bias
 
 * reference and switch levels
 vrefs REFS VSS {vref}
@@ -27,10 +18,9 @@ rg2 G2S G2 1k
 vsh SHS VSS {sh*vddd}
 rsh SHS SH 1k
 
-* Column line: the follower's output resistance and the 2 pF load. The source
-* sits 60 mV above vcol to make up the sink's drop across 12 kOhm.
-vcols COLS VSS {vcol+60m}
-rcol COLS COL 12k
+* Column line: a pixel whose follower reads its amplifier at the reset
+* level, so C_R's node has a DC path, and the 2 pF load
+xpix VDD VSS FD VRST VDD VDD VSS VSS VDD COL gc_pixel
 ccol COL VSS 2p
 
 * leaves under test
@@ -53,6 +43,15 @@ rbus BUS MID 1g
 
 vsup vdd 0 {vdd}
 
+* VRST servo, its loop broken between REP and SENSE, VRST loaded by a pixel
+* in global reset
+xbias_servo vdd 0 0 vbn_servo vbnc_servo vrst_servo py_servo px_servo gc_bias
+xpix_servo vdd 0 fd_servo vrst_servo vdd vdd 0 0 0 col_servo gc_pixel
+xsink_servo col_servo vbn_servo vbnc_servo 0 gc_sink
+cppd_servo fd_servo 0 2f
+vp_servo px_servo py_servo dc 0 ac 1
+ip_servo 0 px_servo dc 0 ac 0
+
 * reset phase, S3 closed and SH open, with the switched C2 on OUT (gain 4) or across S3 (gain 2)
 xreset_gain4 px_reset_gain4 py_reset_gain4 vdd 0 bench_column s3=1 g2=0 sh=0
 vp_reset_gain4 px_reset_gain4 py_reset_gain4 dc 0 ac 1
@@ -72,7 +71,7 @@ ip_amplify_gain2 0 px_amplify_gain2 dc 0 ac 0
 .control
 * A further loop joins the worst with its probe nodes px_NAME and py_NAME, its
 * sources vp_NAME and ip_NAME, and NAME added to this list.
-set loops = ( reset_gain4 reset_gain2 amplify_gain4 amplify_gain2 )
+set loops = ( reset_gain4 reset_gain2 amplify_gain4 amplify_gain2 servo )
 
 * inject voltage, then current
 op

@@ -14,25 +14,25 @@ C {opin.sym} -400 -500 0 0 {name=p6 lab=VRST}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=REP}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=SENSE}
 T {Reference} -40 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREFP1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MREFP1 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=nmos_gate}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pmos_gate}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {L = 2 for output resistance} 190 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MREFP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MREFP2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=pmos_gate}
 C {lab_pin.sym} -20 140 0 0 {name=l6 lab=pmos_gate}
 C {lab_pin.sym} 20 110 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 140 0 1 {name=l8 lab=VDD}
 T {diode, same as MREFP1} 190 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MREFN1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MREFN1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l9 lab=nmos_gate}
 C {lab_pin.sym} -20 280 0 0 {name=l10 lab=nmos_gate}
 C {lab_pin.sym} 20 310 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 280 0 1 {name=l12 lab=VSS}
 T {unit device, 1 uA at tt} 190 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MREFN2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MREFN2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l13 lab=pmos_gate}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=nmos_gate}
 C {lab_pin.sym} 20 450 0 1 {name=l15 lab=res_top}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1220 870 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1220 840 0 1 {name=l71 lab=VSS}
 T {minimum, static switch} 1390 820 0 0 0.2 0.2 {}
 T {Mirrors} 1760 -90 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MBNP W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MBNP W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l72 lab=VBN}
 C {lab_pin.sym} 1780 0 0 0 {name=l73 lab=pmos_gate}
 C {lab_pin.sym} 1820 -30 0 1 {name=l74 lab=VDD}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1780 140 0 0 {name=l77 lab=VBN}
 C {lab_pin.sym} 1820 170 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 1820 140 0 1 {name=l79 lab=VSS}
 T {VBN diode, W = 2, L = 2 at 1 uA} 1990 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 280 0 0 {name=MBNCP W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 280 0 0 {name=MBNCP W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 310 0 1 {name=l80 lab=VBNC}
 C {lab_pin.sym} 1780 280 0 0 {name=l81 lab=pmos_gate}
 C {lab_pin.sym} 1820 250 0 1 {name=l82 lab=VDD}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1780 420 0 0 {name=l85 lab=VBNC}
 C {lab_pin.sym} 1820 450 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 1820 420 0 1 {name=l87 lab=VSS}
 T {VBNC diode, W = 0.5, L = 2 at 1 uA} 1990 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 560 0 0 {name=MAMPP W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 560 0 0 {name=MAMPP W=20 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 590 0 1 {name=l88 lab=vamp0}
 C {lab_pin.sym} 1780 560 0 0 {name=l89 lab=pmos_gate}
 C {lab_pin.sym} 1820 530 0 1 {name=l90 lab=VDD}
@@ -289,3 +289,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1260 0 0 {name=CRST model=cap_mim_m3_1 W=
 C {lab_pin.sym} 3000 1230 0 1 {name=l146 lab=VRST}
 C {lab_pin.sym} 3000 1290 0 1 {name=l147 lab=VSS}
 T {0.9 pF dominant pole, 70 deg at ff_hot} 3190 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=CBN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 0 {name=lf1 lab=VBN}
+C {lab_pin.sym} 1600 1130 0 0 {name=lf2 lab=VSS}
+T {1.3 pF: band-limits the mirror noise that the sink turns into column noise} 1640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1300 0 0 {name=CBNC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1270 0 0 {name=lf3 lab=VBNC}
+C {lab_pin.sym} 1600 1330 0 0 {name=lf4 lab=VSS}
+T {0.5 pF: the same for the cascode gate} 1640 1290 0 0 0.2 0.2 {}
