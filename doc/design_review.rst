@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, against the
+specification and its locked rows, by reviewers who had no part in it. A second review of the
+plan added five cases (S1 to S5 below). The table keeps each finding that held, its failing case,
+its severity, the fix, and the test or run that now covers it, named as it appears in CI
+(``signoff run signoff/golden_column.toml``). Row names are those of the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With BP on M2's gate, the amplifier output rises to VDD while off, and S1 leaks onto C_S
+       before the share (about 10 mV/us at ff_hot).
+     - serious
+     - BP drives M1's source and M2's gate sits at VSS, so the output rests near M2's threshold
+       and S1 and S2 hold with their gates above both terminals.
+     - main_function and model_agreement at ff_hot; wake_up (frame held 8 us through power-down)
+   * - R2
+     - The ss_cold window is about 0.8 V, so A = 2 leaves under 200 mV of linear swing.
+     - serious
+     - A = 1.6 with M1 a pfet_01v8 and M2 a pfet_01v8_lvt; reset current set by the servo; the
+       headroom table in the design notes.
+     - linearity and linearity_yield at ss_cold
+   * - R3
+     - A replica of M1 alone puts the reset output below the switches' threshold at ff_hot.
+     - serious
+     - gc_bias servoes a replica amplifier (M1 and M2 copies) to an M2 copy at the reset current,
+       so V_AMP0 follows M2's threshold; the loop closes above the leaf (REP to SENSE).
+     - main_function and wake_up at every corner; pga_stability (servo loop); the own row
+       pixel_range_fast_hot_low_supply
+   * - R4
+     - SH closing on the edge that opens S3 dumps C3's old charge onto INN, which S3 freezes.
+     - serious
+     - S3 opens at cycle 10, the share starts at cycle 12 and SH closes at cycle 13.
+     - logic_bench (edge order against the reference model); wake_up
+   * - R5
+     - SEL changing on a rising clock edge is seen one cycle late; a synchronizer would open S3
+       after the share.
+     - serious
+     - the bench changes phases on falling edges, gc_ctrl samples SEL on rising edges with no
+       synchronizer, and every gap is at least two cycles.
+     - logic_bench (SEL one cycle early and late); main_function
+   * - R6
+     - Fixed charge (the follower at SEL, S3's injection, RST feedthrough) read as gain error.
+     - serious
+     - the chain bench and the model take the step against a dark frame with the same timing.
+     - main_function_typical, main_function, model_agreement
+   * - R7
+     - The noise budget assumed A = 2; at A = 1.6 every FD-referred term grows by 2/A.
+     - serious
+     - budget at A = 1.6 with C_S = C_R = 200 fF and C1 = 1.6 pF; quieter bias for the sink.
+     - read_noise and read_noise_model at 105 C at every corner
+   * - R8
+     - S3's resistance was in neither the phase-margin nor the injection budget.
+     - serious
+     - S3 is an lvt pfet of 3/0.5, its pole 3.5 to 6.3 times the reset crossover; its injection
+       lands before the share.
+     - pga_stability (reset phase, both gains) at every corner; main_function at ff_hot
+   * - R9
+     - RST and BP kicks pull FD 25 to 85 mV down before the reset sample, which a plain DC sweep
+       misses.
+     - serious
+     - BP rises while RST is on; the reset current is chosen with the kick included; pixel_dc
+       sweeps down from the FD level that a reset transient reaches.
+     - linearity; linearity_yield
+   * - m1
+     - An nfet_01v8 SEL pushes the follower into triode at the top of the swing at ss_cold.
+     - minor
+     - SEL and the follower are native nfet_03v3_nvt devices.
+     - linearity at ss_cold
+   * - m2
+     - pfet_01v8 mirror loads leave the OTA's NMOS pair at the edge of triode at ss_cold.
+     - minor
+     - pfet_01v8_lvt mirror loads.
+     - main_function and pga_stability at ss_cold
+   * - m3
+     - A logic supply below the analog supply leaves the switch drivers half on in power-down.
+     - minor
+     - VDDD must equal VDD, and the drivers sit on VDD; stated in the README.
+     - power_down_current (the corners tie VDDD to VDD)
+   * - m4
+     - The linearity bench did not state its gain.
+     - minor
+     - the linearity bench runs at gain 4.
+     - linearity, linear_range_stretch
+   * - S1
+     - At ff, 105 C and 1.6 V, M2's threshold is lowest and M1 can leave saturation within the
+       swing, where no locked row runs.
+     - serious
+     - the servo target follows M2's threshold down; the pixel's range there is 239 mV (signoff
+       sim pixel_dc, ff_hot at 1.6 V).
+     - own row pixel_range_fast_hot_low_supply
+   * - S2
+     - Leaves pass DRC and LVS on their own while the wiring between them is never checked or
+       extracted.
+     - serious
+     - the joined pixel and column will be drawn as a top cell with its own analog configuration.
+     - not built yet; listed as layout_top in signoff/pending
+   * - S3
+     - After a supply ramp with PD low, the sequencer's flip-flops hold arbitrary values and
+       READY may be high.
+     - minor
+     - PD must be held high until both supplies are valid, and released before READY or SEL is
+       used; stated in the README.
+     - logic_reset (no unknown output after PD)
+   * - S4
+     - Six capacitor units cannot be common-centroid at both gains.
+     - minor
+     - C1, the fixed C2 and the switched C2 are twelve separate 200 fF units in gc_pgacap.
+     - layout not built yet; listed as layout_gc_pgacap in signoff/pending
+   * - S5
+     - A frame started 2 us after PD release gives the column far more than 2 us to wake.
+     - serious
+     - the wake-up bench also holds a captured frame through 3 us of power-down and reads its row
+       2 us after release, against a frame held as long with the column awake; it reports the
+       worse case.
+     - wake_up

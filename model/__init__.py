@@ -1,0 +1,1 @@
+"""Behavioural model of the golden-column pixel and column readout."""
