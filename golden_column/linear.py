@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 

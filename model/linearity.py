@@ -3,6 +3,8 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from golden_column.linear import deviation_pct
+
 
 def curve(x, y):
     x = np.asarray(x, dtype=float)
@@ -36,20 +38,6 @@ def cds_output(signal, fd_reset, fd, amp, col, weight, pga_gain):
     if not np.all(np.isfinite(output)):
         raise ValueError("the signal runs outside the swept transfer")
     return output
-
-
-def deviation_pct(x, y):
-    """Largest distance from the least-squares line, in percent of the fitted full scale."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if len(x) < 3 or len(x) != len(y):
-        raise ValueError("need three or more points of equal length")
-    slope, offset = np.polyfit(x, y, 1)
-    fit = slope * x + offset
-    full_scale = abs(fit.max() - fit.min())
-    if full_scale == 0:
-        raise ValueError("flat transfer, no full scale")
-    return float(100 * np.max(np.abs(y - fit)) / full_scale)
 
 
 def swing_deviation_pct(fd_reset, fd, amp, col, weight, pga_gain, swing=0.2, points=41):
