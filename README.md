@@ -74,8 +74,9 @@ open):
     python3 -m pip install numpy scipy matplotlib pytest
     make test
 
-`make test` ends with SIGNOFF OPEN while parts of the specification stay in signoff/pending. The
-CI script .ci/run installs what it needs and runs the same command.
+`make test` prints signoff's verdict, then signoff/pending, which lists every part of the
+specification not built yet. No release is cut while that list holds anything. The CI script
+.ci/run installs what it needs and runs the same command.
 
 ## Using the macro
 
