@@ -82,12 +82,15 @@ With the pfet_01v8 M1 at 1.1 V of threshold at ss_cold, the FD reset level sits 
 a 200 mV signal takes FD to 0.23 V, where M1 is close to leaving saturation at 1.6 V. The 1% range
 of the pixel's DC transfer is 237 mV there (signoff sim pixel_dc, ss_cold), and 239 mV at ff,
 105 C and 1.6 V (signoff sim pixel_dc, ff_hot with vdd = 1.6), the crossing where M2's threshold is
-lowest. S1 and S2 pass V_AMP0 with at most 60 kOhm at every corner (W = 0.42, L = 0.35), so the
-global-phase samples settle in well under their 1 us windows.
+lowest. A scratch on-resistance run of an S1-like switch (W = 1, L = 0.35, not kept in the
+project) gave 54 kOhm at 0.5 V at ff_hot and 61 kOhm at 0.8 V at ss_cold. At the drawn W = 0.42
+that is about 150 to 200 kOhm, or under 80 ns with both 200 fF capacitors, so the global-phase
+samples settle well inside their 1 us windows.
 
-The native follower and the native SEL device keep the column above the sink's headroom. The
-follower's source sits 50 to 100 mV above its gate, so the column starts near V_AMP0 and the
-cascoded sink, which holds its current down to 0.2 V, has several hundred mV to spare.
+The native follower and the native SEL device keep the column above the sink's headroom. At the
+reset level the column sits at 0.60 V at ss_cold and 0.45 V at ff_hot, 250 mV and 65 mV below the
+held level (signoff sim pixel_dc, schematic). The cascoded sink holds its current down to 0.2 V on
+the column (the column's development settling bench, which is not kept).
 
 Design failures
 ---------------
@@ -121,7 +124,7 @@ The read noise at FD is the row that took most work. Each attempt below ran ``tb
 
 1. First cut: 457 to 461 uV at the three corners. About 186 uV rms of reference noise sat on VBN,
    and the sink turned it into column noise, which the PGA reset and the amplify phase both
-   sample. With the bias replaced by an ideal current, the same bench gave 327 uV.
+   sample. A scratch copy of the bench with the bias replaced by an ideal current gave 327 uV.
 2. A 2.9 pF bypass on VBN and 1 pF on VBNC: 396 uV at ff_hot. VBN then slewed at the mirror's
    1 uA, and the reference start-up row failed (41% at tt, 99% at ss_cold). Reverted.
 3. Reference core and mirrors at four times their area, for less flicker noise: 416 to 418 uV, with
@@ -133,6 +136,10 @@ The read noise at FD is the row that took most work. Each attempt below ran ``tb
 
 Column
 ~~~~~~
+
+These figures come from the column's development runs with signoff sim: the stability bench in
+its first form, with a stand-in bias and a resistive column, and a settling transient that is not
+kept in the project.
 
 * Reset-phase phase margin was 55 degrees at ff_hot with a 6 kOhm zero resistor, because the second
   pole and the right-half-plane zero came close to crossover. The resistor became 15 kOhm, giving 70
@@ -153,6 +160,9 @@ Column
 Bias
 ~~~~
 
+These figures come from the bias's development runs with signoff sim: the start-up bench, a servo
+loop deck since merged into the stability bench, and scratch transients that are not kept.
+
 * The start-up device, tied between both reference gate lines, latched at ss_cold and stayed half
   on at 2.0 V, because V_SG plus V_GS exceeded the supply. Its source went to VSS and its
   pull-down was widened.
@@ -161,7 +171,8 @@ Bias
   PD, and draws 0.12 uA.
 * The servo's systematic offset was 7.6 mV at ff_hot with mirrors of L = 1; with L = 2 it is
   3.6 mV at most.
-* The servo's phase margin was 56 degrees at ff_hot with 0.46 pF on VRST; 0.9 pF gives 69 degrees.
+* The servo's phase margin was 56 degrees at ff_hot with 0.46 pF on VRST; 0.9 pF gives 69 degrees
+  (signoff run, stability).
 * Power-down leakage of the bias was 89 nA at ff_hot, from the PD inverter's pfet of 0.84/0.15;
   at 0.42/1 it is 10.6 nA.
 * A PMOS header on the replica's M1 source dropped 3.3 to 3.8 mV and moved the reset point. The
@@ -175,5 +186,5 @@ Sequencer
   the power-down bench raises PD just after t = 0.
 * Two gc_ctrl instances in one deck crash ngspice, since they share one Icarus runtime. Each deck
   holds one macro, and the block copies that the chain bench needs contain no sequencer.
-* The routed sequencer had 0.09 ns of hold slack at the fast corner; a hold margin of 0.2 ns in
+* The routed sequencer had 0.09 ns of hold slack (scripts/flow.sh) at the fast corner; a hold margin of 0.2 ns in
   the flow gave 0.19 ns.

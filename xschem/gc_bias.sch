@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=nmos_gate}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pmos_gate}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {L = 2 for output resistance} 190 -20 0 0 0.2 0.2 {}
+T {8/4: long L for output resistance, large area for low flicker noise} 190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MREFP2 W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=pmos_gate}
 C {lab_pin.sym} -20 140 0 0 {name=l6 lab=pmos_gate}
@@ -31,13 +31,13 @@ C {lab_pin.sym} 20 250 0 1 {name=l9 lab=nmos_gate}
 C {lab_pin.sym} -20 280 0 0 {name=l10 lab=nmos_gate}
 C {lab_pin.sym} 20 310 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 280 0 1 {name=l12 lab=VSS}
-T {unit device, 1 uA at tt} 190 260 0 0 0.2 0.2 {}
+T {unit device at 4/4, 1 uA at tt} 190 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MREFN2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l13 lab=pmos_gate}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=nmos_gate}
 C {lab_pin.sym} 20 450 0 1 {name=l15 lab=res_top}
 C {lab_pin.sym} 20 420 0 1 {name=l16 lab=VSS}
-T {four units, K = 4} 190 400 0 0 0.2 0.2 {}
+T {four units, K = 4, same L as the unit} 190 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=RREF W=0.69 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l17 lab=res_top}
 C {lab_pin.sym} 0 590 0 1 {name=l18 lab=VSS}
@@ -163,16 +163,19 @@ C {lab_pin.sym} 1820 670 0 1 {name=l94 lab=vamp0}
 C {lab_pin.sym} 1820 700 0 1 {name=l95 lab=vamp0}
 T {copies of M2, four averaged: source gives V_AMP0} 1990 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3133 -2300 0 0 {name=MAMPREFB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 3193 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3153 -2270 0 1 {name=lr25 lab=VSS}
 C {lab_pin.sym} 3113 -2300 0 0 {name=lr26 lab=VSS}
 C {lab_pin.sym} 3153 -2330 0 1 {name=lr27 lab=vamp0}
 C {lab_pin.sym} 3153 -2300 0 1 {name=lr28 lab=vamp0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4466 -2300 0 0 {name=MAMPREFC W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 4526 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4486 -2270 0 1 {name=lr29 lab=VSS}
 C {lab_pin.sym} 4446 -2300 0 0 {name=lr30 lab=VSS}
 C {lab_pin.sym} 4486 -2330 0 1 {name=lr31 lab=vamp0}
 C {lab_pin.sym} 4486 -2300 0 1 {name=lr32 lab=vamp0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5799 -2300 0 0 {name=MAMPREFD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 5859 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5819 -2270 0 1 {name=lr33 lab=VSS}
 C {lab_pin.sym} 5779 -2300 0 0 {name=lr34 lab=VSS}
 C {lab_pin.sym} 5819 -2330 0 1 {name=lr35 lab=vamp0}
@@ -189,16 +192,19 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 2420 0 0 1 {name=l101 lab=VDD}
 T {copy of M1, four averaged for matching} 2590 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3733 -3000 0 0 {name=MREP1B W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M1, one of four averaged for matching} 3793 -3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3753 -2970 0 1 {name=lr1 lab=REP}
 C {lab_pin.sym} 3713 -3000 0 0 {name=lr2 lab=VRST}
 C {lab_pin.sym} 3753 -3030 0 1 {name=lr3 lab=VDD}
 C {lab_pin.sym} 3753 -3000 0 1 {name=lr4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5066 -3000 0 0 {name=MREP1C W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M1, one of four averaged for matching} 5126 -3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5086 -2970 0 1 {name=lr5 lab=REP}
 C {lab_pin.sym} 5046 -3000 0 0 {name=lr6 lab=VRST}
 C {lab_pin.sym} 5086 -3030 0 1 {name=lr7 lab=VDD}
 C {lab_pin.sym} 5086 -3000 0 1 {name=lr8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 6399 -3000 0 0 {name=MREP1D W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M1, one of four averaged for matching} 6459 -3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6419 -2970 0 1 {name=lr9 lab=REP}
 C {lab_pin.sym} 6379 -3000 0 0 {name=lr10 lab=VRST}
 C {lab_pin.sym} 6419 -3030 0 1 {name=lr11 lab=VDD}
@@ -210,16 +216,19 @@ C {lab_pin.sym} 2420 110 0 1 {name=l104 lab=REP}
 C {lab_pin.sym} 2420 140 0 1 {name=l105 lab=REP}
 T {copy of M2, four averaged for matching} 2590 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3733 -2860 0 0 {name=MREP2B W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 3793 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3753 -2830 0 1 {name=lr13 lab=replica_drain}
 C {lab_pin.sym} 3713 -2860 0 0 {name=lr14 lab=VSS}
 C {lab_pin.sym} 3753 -2890 0 1 {name=lr15 lab=REP}
 C {lab_pin.sym} 3753 -2860 0 1 {name=lr16 lab=REP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5066 -2860 0 0 {name=MREP2C W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 5126 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5086 -2830 0 1 {name=lr17 lab=replica_drain}
 C {lab_pin.sym} 5046 -2860 0 0 {name=lr18 lab=VSS}
 C {lab_pin.sym} 5086 -2890 0 1 {name=lr19 lab=REP}
 C {lab_pin.sym} 5086 -2860 0 1 {name=lr20 lab=REP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6399 -2860 0 0 {name=MREP2D W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M2, one of four averaged for matching} 6459 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6419 -2830 0 1 {name=lr21 lab=replica_drain}
 C {lab_pin.sym} 6379 -2860 0 0 {name=lr22 lab=VSS}
 C {lab_pin.sym} 6419 -2890 0 1 {name=lr23 lab=REP}
@@ -288,7 +297,7 @@ T {L = 2 for low offset} 3190 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1260 0 0 {name=CRST model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1230 0 1 {name=l146 lab=VRST}
 C {lab_pin.sym} 3000 1290 0 1 {name=l147 lab=VSS}
-T {0.9 pF dominant pole, 70 deg at ff_hot} 3190 1240 0 0 0.2 0.2 {}
+T {0.9 pF dominant pole, 69 deg at ff_hot} 3190 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=CBN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1070 0 0 {name=lf1 lab=VBN}
 C {lab_pin.sym} 1600 1130 0 0 {name=lf2 lab=VSS}
