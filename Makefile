@@ -1,15 +1,18 @@
 # golden-column build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := gc_pixel gc_sink gc_ota gc_pgacap gc_sh gc_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := gc_pixel gc_sink gc_ota gc_pgacap gc_sh
 
-.PHONY: all netlist rtl sim test plots headroom clean
+.PHONY: all netlist rtl layout layout-plot sim test plots headroom crossings clean
 
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/gc_core.spice
 
 # netlist one leaf with the kit's xschemrc
 build/netlist/%.spice: xschem/%.sch
@@ -17,6 +20,25 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+# draw each cell with its Magic script; gc_core places the drawn leaves
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN) gc_core)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds && rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	@test -s $@
+
+build/gds/gc_core.gds: $(patsubst %,build/gds/%.gds,$(DRAWN))
+build/gds/gc_sh.gds build/gds/gc_sink.gds build/gds/gc_ota.gds: layout/procs.tcl
+
+# gc_core's netlist for LVS: the drawn leaves, then the joined core
+build/netlist/gc_core.spice: spice/gc_core.spice $(patsubst %,build/netlist/%.spice,$(DRAWN))
+	cat $(patsubst %,build/netlist/%.spice,$(DRAWN)) spice/gc_core.spice > $@
+
+# picture of the drawn core for the documents
+layout-plot: build/gds/gc_core.gds
+	$(PYTHON_EXE) scripts/layout_plot.py build/gds/gc_core.gds doc/gc_core.png
 
 # compile the sequencer for d_cosim
 rtl: build/rtl/gc_ctrl.vvp
@@ -29,20 +51,37 @@ clean:
 	rm -rf build
 
 # main job: the whole circuit through the chain bench at typical, gain 4
-sim: netlist rtl
+sim: netlist rtl layout
 	signoff sim signoff/golden_column.toml chain --corner tt --at gain=4
 
 # tests: the measurement and model tests, the whole sign-off, then what stays open
-test: netlist rtl
+# every sign-off configuration in signoff/, leaving out the files they include
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+# tests: the measurement and model tests, every configuration's sign-off, then what stays open
+test: netlist rtl layout
 	python3 -m pytest -q tests
-	signoff run signoff/golden_column.toml; status=$$?; \
-	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # model plots for the datasheet, from the model bench at every corner
-plots: netlist rtl
+plots: netlist rtl layout
 	signoff sim -j 1 signoff/golden_column.toml model
 	python3 -m model.plots build/signoff/golden_column.sim.model/spec/model doc
 
 # device thresholds for the design notes' headroom table
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/golden_column.toml vt --corner $$corner; done
+
+# the crossings of the specification's ranges, once outside CI, for the design notes
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+crossings: netlist rtl layout
+	for corner in $(CROSSINGS); do \
+	  for bench in noise pixel_dc stability startup pd_current wakeup; do \
+	    signoff sim tb/crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	  signoff sim tb/crossings.toml chain --corner $$corner --at gain=2,4 || exit 1; \
+	done
+	signoff sim tb/crossings.toml pixel_dc --corner ff_hot_low_supply --samples 50

@@ -2,9 +2,11 @@ Design notes
 ============
 
 These notes record how golden-column was sized, and every design failure met on the way with its
-cause and fix. Each figure names the run that made it. "signoff sim" runs are single benches on the
-schematic netlists of the leaves, at the corner given; the corners are those of the specification's
-limits (tt at 1.8 V and 27 C, ss_cold at 1.6 V and -40 C, ff_hot at 2.0 V and 105 C).
+cause and fix. Each figure names the run that made it. "signoff sim" runs are single benches at the
+corner given; the corners are those of the specification's limits (tt at 1.8 V and 27 C, ss_cold at
+1.6 V and -40 C, ff_hot at 2.0 V and 105 C). Up to the section on layout, the runs simulated the
+schematic netlists of the leaves. Figures marked "extracted" come from runs with the drawn leaves'
+extractions in place of their schematics, and gc_bias, which is not drawn, as a schematic.
 
 Headroom
 --------
@@ -92,6 +94,94 @@ reset level the column sits at 0.60 V at ss_cold and 0.45 V at ff_hot, 250 mV an
 held level (signoff sim pixel_dc, schematic). The cascoded sink holds its current down to 0.2 V on
 the column (the column's development settling bench, which is not kept).
 
+Crossings
+---------
+
+The specification's ranges allow crossings that its three corners do not reach. Each block's
+shortest bench ran once, outside CI, at four of them: ss at -40 C and 2.0 V, ff at 105 C and 1.6 V,
+and the passives against the transistors (ss at -40 C and 1.6 V with low resistors and capacitors,
+ff at 105 C and 2.0 V with high ones). ``make crossings`` runs them from the configuration
+tb/crossings.toml. The table gives the run on the final design, with the drawn leaves extracted
+and gc_bias as its schematic (make crossings, extracted); the pixel_dc mismatch line is its 50
+samples at ff, 105 C and 1.6 V. The read noise on the schematic at the same crossings was 213.7,
+329.7, 255.9 and 279.6 uV, and 306.8 to 325.1 uV at the three corners at 105 C (signoff sim noise
+--schematic), all under 360 uV.
+
+.. list-table:: Crossings (make crossings, extracted)
+   :header-rows: 1
+
+   * - bench, figure
+     - limit
+     - ss, -40 C, 2.0 V
+     - ff, 105 C, 1.6 V
+     - ss, -40 C, 1.6 V, low passives
+     - ff, 105 C, 2.0 V, high passives
+   * - noise, read_noise_uv
+     - 400 (360 on the schematic)
+     - 208.8
+     - 319.2
+     - 248.5
+     - 272.6
+   * - pixel_dc, range_mv
+     - at least 160
+     - 409
+     - 233 (201 to 257 over 50 samples)
+     - 209
+     - 267
+   * - stability, phase_margin_deg
+     - at least 60
+     - 79.1
+     - 71.2
+     - 76.3
+     - 75.5
+   * - startup, iref_error_pct
+     - at most 1
+     - 0.0057
+     - 0.0035
+     - 0.0011
+     - 0.027
+   * - pd_current, idd_na
+     - at most 300
+     - 4.9
+     - 20.1
+     - 4.9
+     - 21.2
+   * - wakeup, error_mv
+     - at most 1
+     - 0.44
+     - 0.23
+     - 0.13
+     - 0.86
+   * - chain, gain_error_pct, gains 2 and 4
+     - at most 3
+     - 0.91, 1.08
+     - 0.83, 0.92
+     - 0.77, 0.83
+     - 0.97, 1.32
+   * - chain, fd_min_mv
+     - at least 0
+     - 721
+     - 544
+     - 314
+     - 959
+   * - chain, fd_dark_shift_mv
+     - at most 5
+     - 0.48
+     - 0.29
+     - 0.83
+     - 0.36
+
+Every block works at every crossing and keeps more than 5% of margin to its row, so no crossing
+needed a mend of the circuit. Two crossings are kept as own rows in signoff/golden_column.toml
+because the locked corners do not reach them: the pixel's range and the read noise at ff, 105 C
+and 1.6 V. The wake-up error at ff with high passives, 0.86 mV, keeps 14%. The stability bench
+itself failed at ss with low passives on its first run (see the column notes), and its mend, an
+option of the deck, runs at every corner. The passives' crossings cannot be own rows, because a
+row runs at the locked corners, whose passives follow the transistors.
+
+The linearity bench's largest frame, 300 mV, takes FD lowest: 444, 156 and 744 mV at tt, ss_cold
+and ff_hot (signoff sim linearity, extracted), so FD stays above VSS through the whole range.
+
 Design failures
 ---------------
 
@@ -115,6 +205,35 @@ Pixel and whole circuit
 * The DC sweep of pixel_dc needed ngspice's transient fallback in 2 of 50 mismatch samples. The
   reset copy's hold nodes and photodiode floated while S1, S2 and TG were open at the start. They
   now track from the start, and the sweep runs down from the reset level.
+* FD fell below VSS once BP fell at the end of the global phase: -118 mV at ff, 105 C, 1.6 V with a
+  100 mV frame, and -117 mV at ff_hot with a 224 mV frame (signoff sim chain and linearity). With
+  RST off, FD floats, and BP's step reaches it through M1's gate-to-source capacitance. The
+  forward-biased FD junction would inject electrons that the transfer gate leaks into the
+  photodiode while the next frame integrates. RST is now asserted again 50 ns after S1 opens, before
+  BP falls, and holds FD at VRST through the row. The chain bench prints fd_min_mv, the lowest FD
+  level over its frames from the first frame's start, and the own row fd_above_vss holds it at
+  0 mV or more: 335 mV at ss_cold at worst and 931 mV at ff_hot (signoff run, extracted). The
+  linearity bench's largest frame (300 mV) takes FD lowest; its fd_min_mv is given with the
+  crossings.
+* C_S carried the junctions of S1 and S2 and C_R only that of S2, so the two hold nodes leaked
+  apart while a frame was held (14.1 and 8.7 mV over 1 ms at ff_hot and 2.0 V). An always-off copy
+  of S1, MS1D (gate on VDD, between C_R and the amplifier output), now gives C_R the same junction
+  and the same subthreshold path, and C_S and C_R became two 96 fF units each for the layout's
+  cross-quad.
+* With the hold nodes drawn, the dummy follower gate on C_S (MDUM, the same 2/0.9 as the follower)
+  made the share weigh C_S by 0.508 in place of 0.5 (the pixel's own sharing bench, tb/cells,
+  schematic, 1.5 to 1.8%). The follower's gate on C_R rides on the column, so only part of its
+  capacitance counts in the share, while MDUM's channel sits on the column that follows C_R. MDUM
+  at W = 0.5 gives 0.4996 to 0.4999 on the schematic and a 0.23 to 0.24% error extracted.
+* That correction moved the main function from 0.3 to 0.8% to 2.1 to 2.4% at every corner (signoff
+  sim chain, schematic). The sampled step on C_S and C_R was 2.2% below the block copy's DC secant
+  at tt. The pixel amplifier's current, 0.8 uA at the reset sample and 2.1 uA at the signal sample,
+  flows through the bench's 1 kOhm source on BP, so BP dropped by 1.3 mV and degenerated M1, while
+  the chain's block copy drove BP from the supply. The old MDUM's excess weight had hidden the
+  difference. The block copy's BP, and the model's DC copy, now go through the same source
+  resistance: 0.58 to 0.81% on the schematic (signoff sim chain at gain 4), and 1.1 to 1.8% on
+  the extracted leaves (signoff run, extracted), against 3%. The model's agreement went from
+  2.4% (a model row missed at ff_hot, extracted) to 0.36% at worst.
 
 Read noise
 ~~~~~~~~~~
@@ -131,8 +250,22 @@ The read noise at FD is the row that took most work. Each attempt below ran ``tb
    start-up met. At sixteen times the area and with the bypass, the noise was 347 uV but the larger
    core settled too slowly, and start-up missed by 10 to 16%.
 4. Four times the area with a 1.3 pF bypass on VBN and 0.5 pF on VBNC: 387 to 392 uV, with the
-   start-up error at most 0.07%. This is the design now. The margin to 400 uV is small; the
-   stretch figure of 300 uV needs a quieter reference or a quieter PGA reset.
+   start-up error at most 0.07%. The margin to 400 uV was small, and a later run at ff, 105 C and
+   1.6 V gave 398.5 uV (pixel 196.9, PGA reset 286.9, amplify 194.2 uV). With VBN and VBNC held
+   by an ideal 1 uF, the same run gave 315.5 uV, so about 40% of the noise power was the bias's.
+   That noise is common to every column of an array and would read as row noise.
+5. The sink samples its own bias. A transmission gate (0.42/0.15 nfet and pfet) and a 200 fF MIM
+   in gc_sink track VBN while the column is idle, and from the row start (the sequencer's HOLD
+   output, high from the first rising edge that sees SEL until the row ends) they hold MSRC's
+   gate. The bias noise frozen there is the same in the PGA reset and in the amplify phase, so the
+   CDS cancels it, and the kT/C of the hold capacitor cancels likewise. With both sink gates held
+   the noise was 315.2 uV at ff_hot and 319.5 uV at ff, 105 C and 1.6 V (signoff run and signoff
+   sim noise, schematic). Holding the cascode gate as well cost the sink output resistance (see
+   the column notes below), so only VBN is held now: 329.7 uV at ff, 105 C and 1.6 V (signoff sim
+   noise, schematic), and on the extracted leaves 314.7 uV at ff_hot and 319.2 uV at ff, 105 C and
+   1.6 V (signoff run, extracted). This meets the 360 uV that leaves the extracted core room under
+   the specification's 400 uV, at every corner and crossing (see the crossings below). The stretch
+   figure of 300 uV is still missed; the PGA reset term, about 225 uV, is the largest left.
 
 Column
 ~~~~~~
@@ -156,6 +289,26 @@ kept in the project.
   tail, which the 6 uA tail also fixed.
 * The S3 pole was 2.3 times the reset crossover at ss_cold with W = 2. With W = 3 it is 3.5 to 6.3
   times across corners.
+* With both of the sink's gates held from the row start, the sink's current moved 2.4 to 3.0% for
+  a 0.3 V step of COL, against 0.42 to 0.54% while the gates tracked (the sink's own bench,
+  tb/cells, schematic). COL reached the held cascode gate through MCAS's gate-drain capacitance
+  and moved it by 6.8 mV, and MID, at about 0.11 V, leaves MSRC close to triode. That lowers the
+  column's gain during the share, which the CDS does not remove. MCAS's gate now sits on the VBNC
+  line, and only VBN is held: 0.68 to 0.86% held against 0.37 to 0.52% tracking, extracted.
+  The rest of the difference is MID's swing reaching the held VBN through MSRC's gate-drain
+  capacitance. A longer VBNC diode in gc_bias would raise MID and cut both figures (L = 8 gave
+  0.13 and 0.057% in a scratch run), at the cost of the column's lowest level, and is not done.
+* The OTA's open-loop gain is 76.9, 75.0 and 72.2 dB at tt, ss_cold and ff_hot (the OTA's own
+  bench, tb/cells, extracted). The gain budget's 0.1% at a feedback factor of 0.19 needs 74 dB,
+  so ff_hot takes 0.13%, which the 3% main function absorbs. The OTA's own row is its phase
+  margin in unity gain with 1.6 pF instead.
+* The stability bench's operating point failed at ss, -40 C with low passives, with five loops in
+  one deck, and ngspice fell back to a transient operating point that left the amplify-phase
+  loops railed, so two crossovers were not found. A 1 Tohm shunt on every node
+  (``.option rshunt``) converged it on the schematic, and the extracted leaves also needed a gmin
+  of 10 pS. The operating point now converges at every corner and crossing, and the phase margins
+  at the main corners did not move (at ff_hot 69.4 degrees on the schematic and 69.6 degrees
+  extracted, with and without them).
 
 Bias
 ~~~~
@@ -188,3 +341,155 @@ Sequencer
   holds one macro, and the block copies that the chain bench needs contain no sequencer.
 * The routed sequencer had 0.09 ns of hold slack (scripts/flow.sh) at the fast corner; a hold margin of 0.2 ns in
   the flow gave 0.19 ns.
+* The sink's bias hold needs a control that rises before the PGA reset is sampled and falls when
+  the row ends. The sequencer's HOLD output is its row register, high from the first rising edge
+  that sees SEL until the edge that sees SEL low, 1 us before S3 opens. The logic bench checks it
+  against the reference model and the nominal row's fixed cycles.
+
+Layout
+------
+
+Every analog leaf but gc_bias is drawn by a short Magic script under layout/, with Magic's device
+generators for the kit, and `make layout` builds the GDS under build/gds. Each drawn leaf has its
+own configuration of kind analog in signoff/ with one row on that leaf alone, and gc_core, the
+pixel joined to its column readout, has one more. The main configuration simulates the leaves'
+extractions.
+
+Pitch and floorplan
+~~~~~~~~~~~~~~~~~~~
+
+The pixel is drawn at a 24 um square pitch. A region of 23.4 x 8.5 um (199 um2, 34.5% of the pitch)
+at its top is left free of devices and metal for the bench's photodiode and transfer gate, and FD
+is a metal1 pad on that region's lower edge. The capacitors lie over the transistors in the lower
+15.5 um. The array lines (RST, BP, S1_N, S2_N, SEL, VRST, VDD, VSS) cross the cell on metal2 from
+edge to edge, and COL runs up its left edge on metal1, so pixels tile.
+
+The column readout is 48 um wide, two pixel pitches, because odd and even columns are read at
+opposite edges of the array. gc_core stacks, from the top, the pixel over the column's left 24 um,
+gc_sink (21.3 x 17 um), gc_pgacap (48 x 74 um), gc_ota (45 x 78.2 um, mirrored so that its INN and
+OUT face gc_pgacap's) and gc_sh (24.5 x 24.9 um), with routing channels between them; the core is
+48 x 233.3 um. The lines that every column shares (VBN, VBNC, HOLD, VREF, S3, G2, SH, VDD and VSS)
+cross the full 48 um, so column readouts abut.
+
+Matching
+~~~~~~~~
+
+* C_S and C_R are a cross-quad of four 96 fF units, C_S on one diagonal and C_R on the other, with
+  1 um dummy MIM strips at both sides (plates on VSS). Dummies above and below would cost 1.8 um
+  each of the photodiode's height and are left out. The hold nodes are routed mirrored about the
+  quad's centre line, S1 and its always-off copy are one generated cell mirrored, and the
+  follower's and MDUM's gate drops are mirrored. Extracted, C_S carried 15.3 fF of parasitics and
+  C_R 14.6 fF in the first drawing. FD, M1 and RST sit together under the FD pad, away from the
+  lines that switch at the samples (see the layout failures).
+* gc_pgacap's twelve 200 fF units form a 3 x 4 array, rows A B A, A C A, A C A, A B A (A the eight
+  units of C1, B the fixed C2, C the switched C2), so all three share the array's centre, inside a
+  ring of dummies (2 um wide at the sides, where full units do not fit in 48 um). INN runs on the
+  top plates in metal4, COL and OUT on the bottom plates in metal3.
+* The OTA's input pair is one row of ten fingers, dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy, with N1
+  and N2 on met2 buses of equal length, and its mirror load is dummy, M3 M4 M4 M3, dummy. CC is
+  four 19.25 um units, the kit's MIM generator stopping at 30 um.
+* gc_sink's MSRC and MCAS sit side by side in one row, and the held gate VBNH runs between the
+  two switch clocks, whose opposite edges cancel on it.
+
+Sign-off of the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each configuration needs zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS
+match, extraction and its row at tt, ss_cold and ff_hot. The figures below are from the
+configurations' own runs (signoff run signoff/CELL.toml, extracted).
+
+.. list-table:: Own rows of the drawn cells
+   :header-rows: 1
+
+   * - cell
+     - row
+     - limit
+     - worst
+     - over the corners
+     - extracted wiring
+   * - gc_pixel
+     - sharing ratio error
+     - at most 1%
+     - 0.227% at tt
+     - 0.211 to 0.227%
+     - 80.2 fF
+   * - gc_sink
+     - current drift through a held row
+     - at most 0.1%
+     - 0.0079% at ff_hot
+     - 0.0022 to 0.0079%
+     - 42.2 fF
+   * - gc_pgacap
+     - C1/C2 error at gains 2 and 4
+     - at most 0.2%
+     - 0.081% at ff_hot
+     - 0.063 to 0.081%
+     - 206.9 fF
+   * - gc_ota
+     - phase margin in unity gain, 1.6 pF
+     - at least 60 deg
+     - 70.4 deg at ff_hot
+     - 70.4 to 101.6 deg
+     - 295.9 fF
+   * - gc_sh
+     - hold-step spread over 280 mV of input
+     - at most 1 mV
+     - 0.895 mV at ff_hot
+     - 0.429 to 0.895 mV
+     - 67.8 fF
+   * - gc_core
+     - linearity over 200 mV, gain 4
+     - at most 1%
+     - 0.617% at ss_cold
+     - ss_cold only
+     - 838.6 fF
+
+gc_core's LVS compares the flattened layout with build/netlist/gc_core.spice, the leaves' netlists
+followed by spice/gc_core.spice. Its wiring adds about 146 fF to the leaves' own 693 fF, of which
+COL takes 5.9 fF, OUT 5.5 fF and INN 0.6 fF, with no added INN-to-OUT or INN-to-COL coupling.
+Magic extracts about 9 fF between the plates of every MIM unit beside the kit's device, so C1 and
+C2 read 4.7% high and the OTA's compensation 4.6% high; the ratios are unchanged.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+* The pixel's dummy strips came out 2 um wide, the generator's minimum; passing ``wmin 1`` draws
+  them at 1 um. Magic refused a via4 over the top-plate contact, so the contact covers the middle
+  half of each unit (``ccov 50``) and the via lands beside it.
+* The first gc_pgacap extraction gave a ratio error of 0.110% at tt and 0.126% at ff_hot, with
+  0.40 fF from INN to OUT in the reset switch alone. Contacting its source and drain from
+  opposite sides brought it to 0.081% at worst. Without ``snap internal`` Magic wrote the outline
+  at twice its size.
+* The OTA's extraction gave 1.7 dB less gain than its schematic at ff_hot. The common-centroid
+  mirror needs 4 um fingers, which fall in another model bin than the schematic's single 8 um
+  finger; the schematic now has nf = 2 for M3 and M4.
+* gc_sink's step at HOLD's edge grew from -1.31% on the schematic to -1.96% on the first layout,
+  because VBNH ran beside TRACK alone. With VBNH between TRACK and TRACKB it is -0.99%.
+* gc_sh's hold-step spread moved by up to 0.3 mV with ngspice's default reltol; the bench runs at
+  1e-5. Over the whole output range (1.2 V against 0.5 V) the spread is 1.33 mV at tt and 2.04 mV
+  at ff_hot, a hold step linear in the input at 1.9 to 2.9 mV per volt. That is a 0.19 to 0.29%
+  gain error, inside the gain budget's 0.5%, so the row takes the worse of two 280 mV steps.
+* gc_core's first VSS strap between gc_ota and gc_pgacap, 7 um wide, made a wide-metal region with
+  gc_pgacap's rail where metal1 needs 0.28 um of spacing; at 2 um it is clean.
+* On the first drawn pixel a dark frame moved FD by 27.7, 23.9 and 30.6 mV between its two samples
+  at tt, ss_cold and ff_hot (signoff sim chain, extracted), against -1.4, -1.0 and -2.9 mV on the
+  schematic. FD's wire ran 7 um from M1's gate, in the row gap under the S2_N line, up to its pad,
+  crossing S2_N and S1_N, and S2_N rises at the end of the reset sample while FD floats (0.130 fF
+  from S2_N and 0.111 fF from S1_N). M1 and RST now sit under the FD pad, FD is a 2.2 um metal1
+  strip that crosses no array line, and the RST and VRST lines moved down between FD and the
+  sample lines. The shift is now 1.1, 0.9 and 0.3 mV, the coupling from S2_N 0.001 fF, and FD's
+  wiring 1.17 fF in place of 2.29 fF, which raised the FD step of the chain's 0.87 fC frame from
+  81.8 to 92.4 mV at tt (FD at 9.4 fF in place of 10.6 fF). The own row fd_dark_shift holds the
+  shift at 5 mV or less at every corner. A first move of the tap's via2 put it 0.06 um from a
+  capacitor's top plate, where 0.1 um is needed.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+* core_inn_out_swapped exchanges INN and OUT where gc_core joins gc_pgacap to gc_ota; lvs:gc_core
+  catches it.
+* m1_low_threshold draws the pixel's M1 as a pfet_01v8_lvt in the schematic and the layout alike.
+  The model's read noise rises above 400 uV at 105 C (437 and 451 uV at ff_hot and tt in a run on
+  a patched copy), and read_noise_model fails. It replaces a patch that shrank the hold
+  capacitors: once the model read the pixel's extraction, that patch had to change the layout too,
+  and a quarter-size unit of the cross-quad cannot keep both of its diagonal connections.

@@ -123,3 +123,60 @@ its severity, the fix, and the test or run that now covers it, named as it appea
        2 us after release, against a frame held as long with the column awake; it reports the
        worse case.
      - wake_up
+
+Review of the whole circuit
+---------------------------
+
+The circuit as it first met every row was examined again in runs on its schematic (``signoff
+sim`` on the leaves' netlists) and a read of its waveforms, before the core was drawn (W1 to W3),
+and once more on the drawn leaves' extractions (W4). W1 and W2 changed the design, and W2 also the
+macro's timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The read noise kept 0.4% of margin at ff, 105 C and 1.6 V (398.5 uV: pixel 196.9, PGA
+       reset 286.9, amplify 194.2 uV), and the row is judged on the extracted core. With VBN and
+       VBNC held by an ideal 1 uF the same run gave 315.5 uV, so about 40% of the noise power
+       was the bias's, which every column of an array shares and which reads as row noise.
+     - serious
+     - the sink holds its own bias: transmission gates and MIM capacitors in gc_sink sample VBN
+       and VBNC while the row is idle and hold them from the row start (the sequencer's HOLD
+       output), so the bias noise is frozen before the PGA reset and cancels in the CDS. 319.5
+       uV at ff, 105 C and 1.6 V (signoff sim noise).
+     - own row read_noise_fast_hot_low_supply; read_noise and read_noise_model at every corner
+   * - W2
+     - With RST off, BP's falling edge reached the floating FD through M1's gate-to-source
+       capacitance: FD sat at -118 mV through the row readout at ff, 105 C, 1.6 V with a
+       100 mV frame, and at -117 mV at ff_hot with a 224 mV frame. The forward-biased FD
+       junction injects electrons that the transfer gate leaks into the photodiode during the
+       next integration.
+     - serious
+     - RST is asserted again 50 ns after S1 opens and before BP falls, and holds FD at VRST
+       through the row; the README's timing and every bench follow this order.
+     - own row fd_above_vss on the chain bench's fd_min_mv at every corner and both gains
+   * - W3
+     - C_S carried the junctions of S1 and S2 and C_R only that of S2, so in a 1 ms hold at
+       ff_hot the two nodes leaked 14.1 and 8.7 mV, and only the difference reaches the output.
+     - minor
+     - an always-off copy of S1 (MS1D) sits on C_R, so both hold nodes carry two equal switch
+       junctions and the same subthreshold path to the amplifier output; the layout draws both
+       nodes alike.
+     - the hold-droop bench of the datasheet is not built yet (listed in signoff/pending)
+   * - W4
+     - On the first drawn pixel, FD's wire ran from M1's gate under the S2_N and S1_N lines to its
+       pad. S2_N's rising edge at the end of the reset sample lifted the floating FD by 24 to 31 mV
+       (0.13 fF onto about 10.6 fF), and FD stayed there through the signal sample, so a dark
+       frame read a step that the CDS cannot cancel.
+     - serious
+     - M1 and RST sit under the FD pad, FD is one short metal1 strip that crosses no array line,
+       and the RST and VRST lines lie between FD and the sample lines. The coupling from S2_N fell
+       to 0.001 fF and the dark-frame step to 0.3 to 1.1 mV; FD's capacitance fell by 1.2 fF.
+     - own row fd_dark_shift (at most 5 mV) on the chain bench at every corner

@@ -73,15 +73,17 @@ rs1 s1d s1n 1k
 vs2 s2d 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0)
 rs2 s2d s2n 1k
 xpr vdd 0 fdr vrst rst bp s1n s2n 0 colr gc_pixel
-xsinkr colr vbn vbnc 0 gc_sink
+xsinkr colr vbn vbnc 0 vdd 0 gc_sink
 ccolr colr 0 2p
 xtg fdr 0 ppd 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cppd ppd 0 2f
 
-* DC copy: amplifier on, both switches closed, follower selected
+* DC copy: amplifier on, both switches closed, follower selected, BP through
+* the frames' source resistance, which degenerates M1
 vfd fdd 0 0.7
-xpd vdd 0 fdd vrst 0 vdd 0 0 vdd cold gc_pixel
-xsinkd cold vbn vbnc 0 gc_sink
+rbpd vdd bpdc 1k
+xpd vdd 0 fdd vrst 0 bpdc 0 0 vdd cold gc_pixel
+xsinkd cold vbn vbnc 0 vdd 0 gc_sink
 
 .control
 set wr_singlescale
@@ -117,21 +119,21 @@ rholdh xh.cs crref 1e9 noisy=0
 rholdh2 xh.cr crref 1e9 noisy=0
 iinh 0 xh.cs dc 0 ac 1
 ccolh colh 0 2p
-xsinkh colh vbn vbnc 0 gc_sink
+xsinkh colh vbn vbnc 0 vdd 0 gc_sink
 
 * C_S and C_R shared, S2 closed, with the follower's gate riding on the column
 xs vdd 0 0 0 0 0 vdd 0 vdd cols gc_pixel
 rholds xs.cr crref 1e9 noisy=0
 iins 0 xs.cr dc 0 ac 1
 ccols cols 0 2p
-xsinks cols vbn vbnc 0 gc_sink
+xsinks cols vbn vbnc 0 vdd 0 gc_sink
 
 * FD in the reset sample, with the bench's transfer gate and photodiode
 vfdref fdref 0 %fd_reset
 xf vdd 0 fdf vrst 0 vdd 0 0 0 colf gc_pixel
 rholdf fdf fdref 1e9 noisy=0
 iinf 0 fdf dc 0 ac 1
-xsinkf colf vbn vbnc 0 gc_sink
+xsinkf colf vbn vbnc 0 vdd 0 gc_sink
 xtgf fdf 0 ppdf 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cppdf ppdf 0 2f
 
@@ -191,17 +193,18 @@ ecr crref 0 rep 0 1
 * Each sampled term is the integrated .noise of the configuration that the
 * opening switch freezes, from 100 kHz up, because the pixel CDS and the PGA
 * CDS cancel what lies below. Nodes that only capacitors hold get a
-* noiseless 1 Gohm path for the operating point.
+* noiseless 1 Gohm path for the operating point. The sink's VBN is held
+* through the row, so the bias noise frozen there cancels in the CDS.
 
 * reset sample: amplifier on, S1 and S2 closed, frozen on C_R
 vfdr fdr 0 dc %fd_reset ac 1
 xr vdd 0 fdr fdr 0 vdd 0 0 0 colr gc_pixel
-xsinkr colr vbn vbnc 0 gc_sink
+xsinkr colr vbn vbnc 0 vdd 0 gc_sink
 
 * signal sample: S2 open, frozen on C_S
 vfds fds 0 dc %fd_reset ac 1
 xs vdd 0 fds fds 0 vdd 0 vdd 0 cols gc_pixel
-xsinks cols vbn vbnc 0 gc_sink
+xsinks cols vbn vbnc 0 vdd 0 gc_sink
 rholds xs.cr 0 1e9 noisy=0
 
 * PGA reset: V_CR read, S3 closed, frozen on C1 when S3 opens
@@ -209,7 +212,8 @@ xp vdd 0 0 0 0 0 vdd vdd vdd colp gc_pixel
 rholdp xp.cr crref 1e9 noisy=0
 rholdp2 xp.cs crref 1e9 noisy=0
 ccolp colp 0 2p
-xsinkp colp vbn vbnc 0 gc_sink
+xsinkp colp vbn vbnc hi vdd 0 gc_sink
+rbiasp xsinkp.vbnh vbn 1e9 noisy=0
 xpgap colp innp outp hi 0 vdd 0 gc_pgacap
 xotap vref innp outp vbn vdd 0 gc_ota
 xshp outp voutp 0 vdd 0 gc_sh
@@ -220,7 +224,8 @@ cbusp busp 0 1p
 xa vdd 0 0 0 0 0 vdd 0 vdd cola gc_pixel
 rholda xa.cr crref 1e9 noisy=0
 ccola cola 0 2p
-xsinka cola vbn vbnc 0 gc_sink
+xsinka cola vbn vbnc hi vdd 0 gc_sink
+rbiasa xsinka.vbnh vbn 1e9 noisy=0
 xpgaa cola inna outa 0 0 vdd 0 gc_pgacap
 xotaa vref inna outa vbn vdd 0 gc_ota
 rdca inna outa 1e9 noisy=0
@@ -231,7 +236,7 @@ cbusa busa 0 1p
 * small-signal A and G_SF at the reset point
 vfdg fdg 0 dc %fd_reset ac 1
 xg vdd 0 fdg fdg 0 vdd 0 0 vdd colg gc_pixel
-xsinkg colg vbn vbnc 0 gc_sink
+xsinkg colg vbn vbnc 0 vdd 0 gc_sink
 
 .control
 ac lin 1 10k 10k
@@ -314,8 +319,8 @@ rref vrefd vref {rsrc}
 
 * pixel phases of a dark and a bright frame, each from its frame start t1 or t2
 vrst rstd 0 pwl(0 {vdd}
-+ {t1+1.3u} {vdd} {t1+1.3u+tedge} 0 {t1+7u} 0 {t1+7u+tedge} {vdd}
-+ {t2+1.3u} {vdd} {t2+1.3u+tedge} 0)
++ {t1+1.3u} {vdd} {t1+1.3u+tedge} 0 {t1+2.85u} 0 {t1+2.85u+tedge} {vdd}
++ {t2+1.3u} {vdd} {t2+1.3u+tedge} 0 {t2+2.85u} 0 {t2+2.85u+tedge} {vdd})
 vtg tgd 0 pwl(0 {vdd}
 + {t1+0.5u} {vdd} {t1+0.5u+tedge} 0 {t1+1.9u} 0 {t1+1.9u+tedge} {vdd} {t1+2.3u} {vdd} {t1+2.3u+tedge} 0
 + {t2} 0 {t2+tedge} {vdd}
@@ -491,14 +496,16 @@ def run_mismatch(context, fd_reset, pga_gain):
     progress(f"{SAMPLES} mismatch samples of the pixel and the capacitors")
     header = os.path.join(context["folder"], "mismatch_header.spice")
     Path(header).write_text(mismatch_header(context["files"]["header"]))
-    hold = context["drawn"]["c_s"][0]
+    hold_units = [(width, length) for width, length, count in context["drawn"]["c_s"] for _ in range(count)]
 
     blocks = {name: [] for name in ("pixels", "pgas", "holds", "reset_lines", "signal_lines", "c1_lines", "c2_lines")}
     for k in range(SAMPLES):
-        blocks["pixels"] += [f"xp{k} vdd 0 fd fd 0 vdd 0 0 vdd col{k} gc_pixel", f"xs{k} col{k} vbn vbnc 0 gc_sink"]
+        blocks["pixels"] += [f"xp{k} vdd 0 fd fd 0 vdd 0 0 vdd col{k} gc_pixel", f"xs{k} col{k} vbn vbnc 0 vdd 0 gc_sink"]
         blocks["pgas"] += [f"vinn{k} pinn{k} 0 1.2", f"xc{k} pcol pinn{k} pout 0 {g2_level(pga_gain)} vdd 0 gc_pgacap"]
-        blocks["holds"] += [f"vcs{k} hold cs{k} 0", f"xcs{k} cs{k} 0 {netlist.MIM} W={hold[0]} L={hold[1]}",
-                            f"vcr{k} hold cr{k} 0", f"xcr{k} cr{k} 0 {netlist.MIM} W={hold[0]} L={hold[1]}"]
+        blocks["holds"] += [f"vcs{k} hold cs{k} 0", f"vcr{k} hold cr{k} 0"]
+        for unit, (width, length) in enumerate(hold_units):
+            blocks["holds"] += [f"xcs{k}_{unit} cs{k} 0 {netlist.MIM} W={width} L={length}",
+                                f"xcr{k}_{unit} cr{k} 0 {netlist.MIM} W={width} L={length}"]
         blocks["reset_lines"] += echo(f"amp_r{k}", f"v(xp{k}.amp)") + echo(f"col_r{k}", f"v(col{k})")
         blocks["signal_lines"] += echo(f"amp_s{k}", f"v(xp{k}.amp)") + echo(f"col_s{k}", f"v(col{k})")
         blocks["c1_lines"] += echo(f"c1_{k}", f"mag(i(vinn{k}))")

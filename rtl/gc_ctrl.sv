@@ -11,6 +11,7 @@ module gc_ctrl (
     output logic s3,
     output logic sh,
     output logic g2,
+    output logic hold,
     output logic ready
 );
 
@@ -29,6 +30,9 @@ module gc_ctrl (
     // ready, so a pulse that began before READY rose is ignored to its end.
     wire       row_start  = ready && sel && !sel_seen;
     wire [5:0] cycle_next = cycle + 6'd1;
+
+    // the column sink holds its bias for the whole row
+    assign hold = in_row;
 
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin

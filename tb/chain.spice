@@ -17,11 +17,15 @@ rpd pdd pd {rsrc}
 bphoto 0 q i={qsig/(tamp-tint)*min(floor(max(time-t1, 0)/tframe), 1)*v(intd)}
 
 * Block copies for the DC secants of A and G_SF: amplifier on, both
-* switches closed, follower selected, FD ramped slowly below the copy's VRST.
+* switches closed, follower selected, FD ramped slowly below the copy's
+* VRST. The copy's BP goes through the bench's source resistance as the
+* frames' does, because the amplifier's current through it degenerates M1
+* by about 1.5%.
 xbiasc vdd 0 0 vbnc vbncc vrstc repc repc gc_bias
 bfdc fdc 0 v={v(vrstc) + 0.05 - 0.45*time/tstop}
-xpixc vdd 0 fdc fdc 0 vdd 0 0 vdd colc gc_pixel
-xsinkc colc vbnc vbncc 0 gc_sink
+rbpc vdd bpc {rsrc}
+xpixc vdd 0 fdc fdc 0 bpc 0 0 vdd colc gc_pixel
+xsinkc colc vbnc vbncc 0 vdd 0 gc_sink
 
 .csparam t1={t1} tframe={tframe} tstop={tstop} gain={gain}
 .csparam ts2={ts2} ts1={ts1} tsel={tsel}
@@ -42,11 +46,18 @@ meas tran fdr2 find v(fd) at=$&tm
 let tm = t2 + ts1 - 50n
 meas tran fds2 find v(fd) at=$&tm
 let tm = t2 + tsel + 1.2u
-meas tran cr2 find v(xdut.xpix.cr) at=$&tm
+meas tran cr2 find v(xdut.xcore.xpix.cr) at=$&tm
 let tm = t2 + tsel + 3.5u
-meas tran share2 find v(xdut.xpix.cr) at=$&tm
+meas tran share2 find v(xdut.xcore.xpix.cr) at=$&tm
 let tm = t2 + tsel + 3.95u
 meas tran out2 find v(vout) at=$&tm
+
+* lowest FD level over both frames, against the forward-biased junction
+meas tran fd_low min v(fd) from=$&t1 to=$&tstop
+let fd_min_mv = 1000*fd_low
+
+* FD's move between the dark frame's samples, which the CDS keeps
+let fd_dark_shift_mv = 1000*abs(fds1 - fdr1)
 
 * take the DC secants from the block copies
 meas tran ampr find v(xpixc.amp) when v(fdc)=$&fdr2
@@ -68,5 +79,7 @@ echo "g_sf = $&g_sf"
 echo "fd_step_mv = $&fd_step_mv"
 echo "out_step_mv = $&out_step_mv"
 echo "gain_error_pct = $&error"
+echo "fd_min_mv = $&fd_min_mv"
+echo "fd_dark_shift_mv = $&fd_dark_shift_mv"
 .endc
 .end

@@ -41,6 +41,11 @@ while k < frames
   let k = k + 1
 end
 
+* lowest FD level, which the largest frame sets
+meas tran fd_low min v(fd) from=$&t1 to=$&tstop
+let fd_min_mv = 1000*fd_low
+echo "fd_min_mv = $&fd_min_mv"
+
 * write the steps against the dark frame for the fit
 let dark = step[0]
 setplot new

@@ -6,7 +6,9 @@
 * opening switch freezes, from 100 kHz up: the pixel CDS and the PGA CDS
 * cancel what lies below. ngspice has no periodic noise analysis, so the
 * sum is an estimate. Nodes that only capacitors hold get a noiseless
-* 1 Gohm path for the operating point.
+* 1 Gohm path for the operating point. The sink holds its VBN from the row
+* start, before the PGA reset is sampled, so in both row phases that gate
+* is held and the bias noise frozen there cancels in the CDS.
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vddd}
@@ -17,12 +19,12 @@ ecr crref 0 rep 0 1
 * reset sample: amplifier on, S1 and S2 closed, frozen on C_R
 vfdr fdr 0 dc 0.7 ac 1
 xr vdd 0 fdr fdr 0 vdd 0 0 0 colr gc_pixel
-xsinkr colr vbn vbnc 0 gc_sink
+xsinkr colr vbn vbnc 0 vdd 0 gc_sink
 
 * signal sample: S2 open, frozen on C_S
 vfds fds 0 dc 0.7 ac 1
 xs vdd 0 fds fds 0 vdd 0 vdd 0 cols gc_pixel
-xsinks cols vbn vbnc 0 gc_sink
+xsinks cols vbn vbnc 0 vdd 0 gc_sink
 rholds xs.cr 0 1e9 noisy=0
 
 * PGA reset: V_CR read, S3 closed, frozen on C1 when S3 opens
@@ -30,7 +32,8 @@ xp vdd 0 0 0 0 0 vdd vdd vdd colp gc_pixel
 rholdp xp.cr crref 1e9 noisy=0
 rholdp2 xp.cs crref 1e9 noisy=0
 ccolp colp 0 2p
-xsinkp colp vbn vbnc 0 gc_sink
+xsinkp colp vbn vbnc hi vdd 0 gc_sink
+rbiasp xsinkp.vbnh vbn 1e9 noisy=0
 xpgap colp innp outp hi 0 vdd 0 gc_pgacap
 xotap vref innp outp vbn vdd 0 gc_ota
 xshp outp voutp 0 vdd 0 gc_sh
@@ -41,7 +44,8 @@ cbusp busp 0 1p
 xa vdd 0 0 0 0 0 vdd 0 vdd cola gc_pixel
 rholda xa.cr crref 1e9 noisy=0
 ccola cola 0 2p
-xsinka cola vbn vbnc 0 gc_sink
+xsinka cola vbn vbnc hi vdd 0 gc_sink
+rbiasa xsinka.vbnh vbn 1e9 noisy=0
 xpgaa cola inna outa 0 0 vdd 0 gc_pgacap
 xotaa vref inna outa vbn vdd 0 gc_ota
 rdca inna outa 1e9 noisy=0
@@ -52,7 +56,7 @@ cbusa busa 0 1p
 * small-signal A and G_SF at the reset point
 vfdg fdg 0 dc 0.7 ac 1
 xg vdd 0 fdg fdg 0 vdd 0 0 vdd colg gc_pixel
-xsinkg colg vbn vbnc 0 gc_sink
+xsinkg colg vbn vbnc 0 vdd 0 gc_sink
 
 .csparam kick={kick}
 

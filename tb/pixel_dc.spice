@@ -23,7 +23,7 @@ rs1 s1d s1n {rsrc}
 vs2 s2d 0 0
 rs2 s2d s2n {rsrc}
 xpr vdd 0 fdr vrst rst bp s1n s2n 0 colr gc_pixel
-xsinkr colr vbn vbnc 0 gc_sink
+xsinkr colr vbn vbnc 0 vdd 0 gc_sink
 ccolr colr 0 2p
 
 * transfer gate and photodiode junction on the reset copy's FD, the
@@ -36,7 +36,7 @@ cppd ppd 0 2f
 * DC copy: amplifier on, both switches closed, follower selected
 vfd fdd 0 0.7
 xpd vdd 0 fdd vrst 0 vdd 0 0 vdd cold gc_pixel
-xsinkd cold vbn vbnc 0 gc_sink
+xsinkd cold vbn vbnc 0 vdd 0 gc_sink
 
 .control
 set wr_singlescale

@@ -4,6 +4,13 @@
 .param vref=1.2
 .option num_threads=1
 
+* With five loops in one deck, ngspice's operating point for the AC runs fails
+* at ss, -40 C with low passives and falls back to a transient one that leaves
+* the amplify-phase loops railed. A 1 Tohm shunt on every node and a gmin of
+* 10 pS converge it; both are a hundred times or more above the deck's own
+* 1 Gohm DC paths.
+.option rshunt=1e12 gmin=1e-11
+
 * PGA column with its loop broken at the OTA's inverting input
 .subckt bench_column PX PY VDD VSS s3=0 g2=0 sh=0
 xbias VDD VSS VSS VBN VBNC VRST REP REP gc_bias
@@ -24,7 +31,7 @@ xpix VDD VSS FD VRST VDD VDD VSS VSS VDD COL gc_pixel
 ccol COL VSS 2p
 
 * leaves under test
-xsink COL VBN VBNC VSS gc_sink
+xsink COL VBN VBNC VSS VDD VSS gc_sink
 xpga COL PY OUT S3 G2 VDD VSS gc_pgacap
 xota REF PX OUT VBN VDD VSS gc_ota
 xsh OUT VOUT SH VDD VSS gc_sh
@@ -47,7 +54,7 @@ vsup vdd 0 {vdd}
 * in global reset
 xbias_servo vdd 0 0 vbn_servo vbnc_servo vrst_servo py_servo px_servo gc_bias
 xpix_servo vdd 0 fd_servo vrst_servo vdd vdd 0 0 0 col_servo gc_pixel
-xsink_servo col_servo vbn_servo vbnc_servo 0 gc_sink
+xsink_servo col_servo vbn_servo vbnc_servo 0 vdd 0 gc_sink
 cppd_servo fd_servo 0 2f
 vp_servo px_servo py_servo dc 0 ac 1
 ip_servo 0 px_servo dc 0 ac 0

@@ -2,7 +2,7 @@
 .param vdd=1.8 vddd=1.8 gain=4
 .param qsig=0.87f
 .param rsrc=1k tedge=2n
-.param tint=0.5u tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u tbp=3.9u tsel=4u tframe=8u
+.param tint=0.5u tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u trh=3.85u tbp=3.9u tsel=4u tframe=8u
 .param tpd=0.25u ta=2.25u tb={ta+tframe} tc={tb+tframe} td={tc+tframe+5u} tstop={td+tframe+5u}
 
 .model gc_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gc_ctrl.vvp"]
@@ -19,13 +19,10 @@ rpd pdd pd {rsrc}
 
 * pixel phases of the four frames, rows of C and D 5 us late
 vrst rstd 0 pwl(0 {vdd}
-+ {ta+trst} {vdd} {ta+trst+tedge} 0
-+ {tb-tedge} 0 {tb} {vdd}
-+ {tb+trst} {vdd} {tb+trst+tedge} 0
-+ {tc-tedge} 0 {tc} {vdd}
-+ {tc+trst} {vdd} {tc+trst+tedge} 0
-+ {td-tedge} 0 {td} {vdd}
-+ {td+trst} {vdd} {td+trst+tedge} 0)
++ {ta+trst} {vdd} {ta+trst+tedge} 0 {ta+trh} 0 {ta+trh+tedge} {vdd}
++ {tb+trst} {vdd} {tb+trst+tedge} 0 {tb+trh} 0 {tb+trh+tedge} {vdd}
++ {tc+trst} {vdd} {tc+trst+tedge} 0 {tc+trh} 0 {tc+trh+tedge} {vdd}
++ {td+trst} {vdd} {td+trst+tedge} 0 {td+trh} 0 {td+trh+tedge} {vdd})
 vtg tgd 0 pwl(0 {vdd}
 + {ta+tint} {vdd} {ta+tint+tedge} 0
 + {ta+ttg} 0 {ta+ttg+tedge} {vdd}

@@ -11,18 +11,18 @@ C {opin.sym} -400 40 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -400 60 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=N2}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=N2}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-T {lvt mirror, low VSG keeps the pair saturated at ss_cold} 90 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M4 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt mirror in two 4 um fingers for the common centroid, low VSG keeps the pair saturated at ss_cold} 90 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M4 W=8 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l5 lab=N1}
 C {lab_pin.sym} 780 -300 0 0 {name=l6 lab=N2}
 C {lab_pin.sym} 820 -330 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l8 lab=VDD}
-T {lvt mirror, low VSG keeps the pair saturated at ss_cold} 890 -320 0 0 0.25 0.25 {}
+T {lvt mirror in two 4 um fingers for the common centroid, low VSG keeps the pair saturated at ss_cold} 890 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 W=20 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=INN}
@@ -58,19 +58,7 @@ C {lab_pin.sym} 2600 -330 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 2600 -270 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 2580 -300 0 0 {name=l31 lab=VSS}
 T {about 15 kOhm, LHP zero near the reset crossover} 2640 -310 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -50 0 0 {name=CC model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -50 0 0 {name=CC model=cap_mim_m3_1 W=19.25 L=19.25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2600 -80 0 0 {name=l32 lab=NC}
 C {lab_pin.sym} 2600 -20 0 0 {name=l33 lab=OUT}
-T {3 pF sets the GBW and the kT/C noise} 2630 -60 0 0 0.25 0.25 {}
-C {capa.sym} 3400 -300 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 3400 -330 0 0 {name=l34 lab=N1}
-C {lab_pin.sym} 3400 -270 0 0 {name=l35 lab=VSS}
-T {wire-load estimate} 3430 -310 0 0 0.25 0.25 {}
-C {capa.sym} 3400 -100 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 3400 -130 0 0 {name=l36 lab=N2}
-C {lab_pin.sym} 3400 -70 0 0 {name=l37 lab=VSS}
-T {wire-load estimate} 3430 -110 0 0 0.25 0.25 {}
-C {capa.sym} 3400 100 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 3400 70 0 0 {name=l38 lab=TAIL}
-C {lab_pin.sym} 3400 130 0 0 {name=l39 lab=VSS}
-T {wire-load estimate} 3430 90 0 0 0.25 0.25 {}
+T {3 pF sets the GBW and the kT/C noise, as four units under the 30 um MIM limit} 2630 -60 0 0 0.25 0.25 {}

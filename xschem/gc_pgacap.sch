@@ -93,11 +93,3 @@ C {lab_pin.sym} 1780 500 0 0 {name=l50 lab=G2}
 C {lab_pin.sym} 1820 530 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1820 500 0 1 {name=l52 lab=VSS}
 T {driver, L=0.35 keeps the off pfet leakage in pA at ff_hot} 1890 480 0 0 0.25 0.25 {}
-C {capa.sym} 2800 100 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 2800 70 0 0 {name=l53 lab=INN}
-C {lab_pin.sym} 2800 130 0 0 {name=l54 lab=VSS}
-T {wire-load estimate} 2830 90 0 0 0.25 0.25 {}
-C {capa.sym} 2800 300 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 2800 270 0 0 {name=l55 lab=G2N}
-C {lab_pin.sym} 2800 330 0 0 {name=l56 lab=VSS}
-T {wire-load estimate} 2830 290 0 0 0.25 0.25 {}

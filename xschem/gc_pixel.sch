@@ -40,19 +40,31 @@ C {lab_pin.sym} 420 -30 0 1 {name=l15 lab=AMP}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=VDD}
 T {minimum lvt switch: low injection, 20 ns at ss_cold} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MS2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MS1D W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l53 lab=AMP}
+C {lab_pin.sym} -20 600 0 0 {name=l54 lab=VDD}
+C {lab_pin.sym} 20 570 0 1 {name=l55 lab=CR}
+C {lab_pin.sym} 20 600 0 1 {name=l56 lab=VDD}
+T {always-off copy of S1 on C_R: equal junction and leakage on both hold nodes} 60 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 230 0 1 {name=l17 lab=CR}
 C {lab_pin.sym} 380 200 0 0 {name=l18 lab=S2_N}
 C {lab_pin.sym} 420 170 0 1 {name=l19 lab=CS}
 C {lab_pin.sym} 420 200 0 1 {name=l20 lab=VDD}
 T {same as S1 so both hold nodes see equal junctions} 460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CS1 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CS1 model=cap_mim_m3_1 W=6.93 L=6.93 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l21 lab=CS}
 C {lab_pin.sym} 400 430 0 0 {name=l22 lab=VSS}
-T {C_S, 200 fF: kT/C against the noise budget} 440 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CR1 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 400 0 0 {name=CS2 model=cap_mim_m3_1 W=6.93 L=6.93 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 370 0 0 {name=l49 lab=CS}
+C {lab_pin.sym} 560 430 0 0 {name=l50 lab=VSS}
+T {C_S, two 96 fF units on the diagonal of a cross-quad with C_R} 600 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CR1 model=cap_mim_m3_1 W=6.93 L=6.93 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l23 lab=CR}
 C {lab_pin.sym} 400 630 0 0 {name=l24 lab=VSS}
-T {C_R, equal to C_S} 440 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 600 0 0 {name=CR2 model=cap_mim_m3_1 W=6.93 L=6.93 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 570 0 0 {name=l51 lab=CR}
+C {lab_pin.sym} 560 630 0 0 {name=l52 lab=VSS}
+T {C_R, two units on the other diagonal, equal to C_S} 600 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=MSEL W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=SEL}
@@ -65,28 +77,9 @@ C {lab_pin.sym} 780 200 0 0 {name=l30 lab=CR}
 C {lab_pin.sym} 820 230 0 1 {name=l31 lab=COL}
 C {lab_pin.sym} 820 200 0 1 {name=l32 lab=VSS}
 T {native follower: low VGS; 0.9 um length keeps its gain flat over the swing} 860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 400 0 0 {name=MDUM W=2 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 400 0 0 {name=MDUM W=0.5 L=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=COL}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=CS}
 C {lab_pin.sym} 820 430 0 1 {name=l35 lab=COL}
 C {lab_pin.sym} 820 400 0 1 {name=l36 lab=VSS}
-T {dummy follower gate on C_S balances the share} 860 390 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CW1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l37 lab=FD}
-C {lab_pin.sym} 1200 30 0 0 {name=l38 lab=VSS}
-C {capa.sym} 1200 200 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 170 0 0 {name=l39 lab=AMP}
-C {lab_pin.sym} 1200 230 0 0 {name=l40 lab=VSS}
-C {capa.sym} 1200 400 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 370 0 0 {name=l41 lab=CS}
-C {lab_pin.sym} 1200 430 0 0 {name=l42 lab=VSS}
-C {capa.sym} 1200 600 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 570 0 0 {name=l43 lab=CR}
-C {lab_pin.sym} 1200 630 0 0 {name=l44 lab=VSS}
-C {capa.sym} 1400 0 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -30 0 0 {name=l45 lab=COL}
-C {lab_pin.sym} 1400 30 0 0 {name=l46 lab=VSS}
-C {capa.sym} 1400 200 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 170 0 0 {name=l47 lab=SFD}
-C {lab_pin.sym} 1400 230 0 0 {name=l48 lab=VSS}
-T {wire-load estimates} 1200 -80 0 0 0.2 0.2 {}
+T {dummy gate on C_S balances the share; a quarter of MSF, whose gate rides on the column} 860 390 0 0 0.2 0.2 {}

@@ -50,7 +50,3 @@ C {lab_pin.sym} 1580 300 0 0 {name=l24 lab=SHB}
 C {lab_pin.sym} 1620 330 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l26 lab=VSS}
 T {driver for the n gate} 1690 280 0 0 0.25 0.25 {}
-C {capa.sym} 2600 0 0 0 {name=CW1 m=1 value=3f}
-C {lab_pin.sym} 2600 -30 0 0 {name=l27 lab=SHB}
-C {lab_pin.sym} 2600 30 0 0 {name=l28 lab=VSS}
-T {wire-load estimate} 2630 -10 0 0 0.25 0.25 {}

@@ -1,10 +1,12 @@
 * pixel phases of a frame, repeated every tframe from t1
 * frame timing, from each frame start
-.param tint=0.5u tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u tbp=3.9u tsel=4u tframe=8u
+.param tint=0.5u tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u trh=3.85u tbp=3.9u tsel=4u tframe=8u
 .param tshare={tsel+1.3u} tend={tsel+3.8u}
 
 * pixel phases, repeated every frame from t1
-vrst rstd 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0 {tframe-tedge} 0 {tframe} {vdd}) td={t1} r=0
+* RST closes again before BP falls and holds FD through the row, so BP's
+* edge cannot pull the floating FD below VSS
+vrst rstd 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0 {trh} 0 {trh+tedge} {vdd} {tframe} {vdd}) td={t1} r=0
 vtg tgd 0 pwl(0 {vdd} {tint} {vdd} {tint+tedge} 0 {ttg} 0 {ttg+tedge} {vdd} {ttg+0.4u} {vdd}
 + {ttg+0.4u+tedge} 0 {tframe-tedge} 0 {tframe} {vdd}) td={t1} r=0
 vbp bpd 0 pwl(0 0 {tamp} 0 {tamp+tedge} {vdd} {tbp} {vdd} {tbp+tedge} 0 {tframe} 0) td={t1} r=0

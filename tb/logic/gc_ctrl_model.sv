@@ -10,6 +10,7 @@ module gc_ctrl_model (
     output logic s3,
     output logic sh,
     output logic g2,
+    output logic hold,
     output logic ready
 );
 
@@ -46,6 +47,7 @@ module gc_ctrl_model (
         s3    = row_cycle < 10;
         sh    = row_cycle >= 13 && row_cycle < 35;
         g2    = gain2;
+        hold  = row_cycle >= 0;
     end
 
 endmodule

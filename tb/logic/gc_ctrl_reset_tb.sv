@@ -9,14 +9,14 @@ module gc_ctrl_reset_tb;
     logic sel = 1'b0;
     logic gain4 = 1'b0;
 
-    logic s3, sh, g2, ready;
+    logic s3, sh, g2, hold, ready;
 
     int checks = 0;
     int unknown_outputs = 0;
 
     gc_ctrl dut (
         .clk(clk), .pd(pd), .sel(sel), .gain4(gain4),
-        .s3(s3), .sh(sh), .g2(g2), .ready(ready)
+        .s3(s3), .sh(sh), .g2(g2), .hold(hold), .ready(ready)
     );
 
     // 10 MHz clock
@@ -24,14 +24,14 @@ module gc_ctrl_reset_tb;
 
     // count every output that is x or z
     task automatic check_known(input string phase);
-        logic [3:0] outputs;
-        outputs = {s3, sh, g2, ready};
-        for (int i = 0; i < 4; i++) begin
+        logic [4:0] outputs;
+        outputs = {s3, sh, g2, hold, ready};
+        for (int i = 0; i < 5; i++) begin
             checks++;
             if ($isunknown(outputs[i])) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 20)
-                    $display("gc_ctrl_reset_tb: unknown output at %0d ns in %s: {s3 sh g2 ready} is %b",
+                    $display("gc_ctrl_reset_tb: unknown output at %0d ns in %s: {s3 sh g2 hold ready} is %b",
                              $time, phase, outputs);
             end
         end

@@ -12,8 +12,8 @@ module gc_ctrl_tb;
     logic sel = 1'b0;
     logic gain4 = 1'b0;
 
-    logic s3, sh, g2, ready;
-    logic s3_model, sh_model, g2_model, ready_model;
+    logic s3, sh, g2, hold, ready;
+    logic s3_model, sh_model, g2_model, hold_model, ready_model;
 
     int    compares = 0;
     int    mismatches = 0;
@@ -23,12 +23,12 @@ module gc_ctrl_tb;
 
     gc_ctrl dut (
         .clk(clk), .pd(pd), .sel(sel), .gain4(gain4),
-        .s3(s3), .sh(sh), .g2(g2), .ready(ready)
+        .s3(s3), .sh(sh), .g2(g2), .hold(hold), .ready(ready)
     );
 
     gc_ctrl_model model (
         .clk(clk), .pd(pd), .sel(sel), .gain4(gain4),
-        .s3(s3_model), .sh(sh_model), .g2(g2_model), .ready(ready_model)
+        .s3(s3_model), .sh(sh_model), .g2(g2_model), .hold(hold_model), .ready(ready_model)
     );
 
     // 10 MHz clock
@@ -39,9 +39,10 @@ module gc_ctrl_tb;
 
     function automatic string output_name(input int index);
         case (index)
-            3: return "s3";
-            2: return "sh";
-            1: return "g2";
+            4: return "s3";
+            3: return "sh";
+            2: return "g2";
+            1: return "hold";
             default: return "ready";
         endcase
     endfunction
@@ -55,11 +56,11 @@ module gc_ctrl_tb;
 
     // compare every output with the model, counting x and z as wrong
     task automatic compare();
-        logic [3:0] got;
-        logic [3:0] want;
-        got  = {s3, sh, g2, ready};
-        want = {s3_model, sh_model, g2_model, ready_model};
-        for (int i = 0; i < 4; i++) begin
+        logic [4:0] got;
+        logic [4:0] want;
+        got  = {s3, sh, g2, hold, ready};
+        want = {s3_model, sh_model, g2_model, hold_model, ready_model};
+        for (int i = 0; i < 5; i++) begin
             compares++;
             if (got[i] !== want[i])
                 report("model", i, got[i], want[i]);
@@ -68,13 +69,14 @@ module gc_ctrl_tb;
 
     // check a nominal row against its fixed cycles, without the model
     task automatic check_nominal(input int cycle, input logic gain_value);
-        logic [3:0] got;
-        logic [3:0] want;
-        got  = {s3, sh, g2, ready};
-        want = {cycle < 10 || cycle >= 38, cycle >= 13 && cycle < 35, !gain_value, 1'b1};
+        logic [4:0] got;
+        logic [4:0] want;
+        got  = {s3, sh, g2, hold, ready};
+        want = {cycle < 10 || cycle >= 38, cycle >= 13 && cycle < 35, !gain_value,
+                cycle >= 0 && cycle < 38, 1'b1};
         // G2 is only defined once the row has latched GAIN
-        for (int i = 0; i < 4; i++) begin
-            if (i != 1 || cycle >= 0) begin
+        for (int i = 0; i < 5; i++) begin
+            if (i != 2 || cycle >= 0) begin
                 compares++;
                 if (got[i] !== want[i])
                     report("cycle", i, got[i], want[i]);

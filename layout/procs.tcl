@@ -1,0 +1,47 @@
+# Layout procs shared by the column leaves' scripts
+
+# paint one box
+proc rect {layer x1 y1 x2 y2} {
+  box ${x1}um ${y1}um ${x2}um ${y2}um
+  paint $layer
+}
+
+# place a contact at (x, y) with 0.5 um pads on both metals
+array set pads {mcon {li met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4}}
+proc via {type x y} {
+  global pads
+  foreach layer $pads($type) {
+    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+  }
+  set half [expr {$type eq "mcon" || $type eq "via1" ? 0.15 : 0.2}]
+  rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# place a kit device with its origin at (x, y)
+proc device {name x y orient type args} {
+  box values 0 0 0 0
+  magic::gencell sky130::$type $name {*}$args
+  select cell $name
+  set def [instance list celldef $name]
+  delete
+  getcell $def $orient child 0 0 parent ${x}um ${y}um
+  identify $name
+}
+
+# draw a tap strip under a rail
+proc tap {x1 y1 x2 y2 diff contact} {
+  rect $diff $x1 $y1 $x2 $y2
+  rect li $x1 $y1 $x2 $y2
+  rect $contact [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+  rect mcon [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+# Take a source or drain strip from its end at y1 to a via1 at (x, y), the
+# jog keeping the via clear of the device's other strip.
+proc drop {strip y1 x y} {
+  rect met1 [expr {$strip - 0.115}] [expr {min($y1, $y - 0.25)}] \
+      [expr {$strip + 0.115}] [expr {max($y1, $y + 0.25)}]
+  rect met1 [expr {min($strip - 0.115, $x - 0.25)}] [expr {$y - 0.25}] \
+      [expr {max($strip + 0.115, $x + 0.25)}] [expr {$y + 0.25}]
+  via via1 $x $y
+}

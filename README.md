@@ -14,7 +14,7 @@ switched-capacitor PGA, whose output is held on C3:
     V_OUT = VREF + (C1/C2) (V_CR - V_CS+CR)
 
 ```
- bench          gc_pixel                                            gc_column
+ bench          gc_pixel                                            gc_sink, gc_pgacap, gc_ota, gc_sh
  PPD -TG-+ FD      BP (M1 source)
          |         |
  VRST -RST-+--- M1 -+- AMP - S1 -+- S2 -+- SF - COL -+-- C1 --+---- S3 ----+
@@ -24,58 +24,69 @@ switched-capacitor PGA, whose output is held on C3:
                                                          INN [OTA] - OUT --+-- SH -- VOUT
                                                         VREF                          C3
  gc_bias: beta multiplier, start-up, PD, VBN, VBNC, replica servo -> VRST
- gc_ctrl: CLK, PD, SEL, GAIN -> S3, SH, G2, READY
+ gc_ctrl: CLK, PD, SEL, GAIN -> S3, SH, G2, HOLD, READY
 ```
+
+The column sink samples its own bias. While a row is idle it tracks VBN, and from the row start
+(the sequencer's HOLD) it holds it on a MIM capacitor, so the bias noise, which every column of an
+array shares, is frozen before the PGA reset and cancels in the CDS.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/golden_column.toml` on the schematic netlists
-of the leaves (no layout is drawn yet), with the worst corner given. The read noise is an estimate
-from .noise plus the sampled kT/C terms, because ngspice has no periodic noise analysis.
+Every figure below comes from `signoff run signoff/golden_column.toml` with the drawn leaves
+extracted and the bias block as its schematic, with the worst corner given, except the linearity
+on the joined core, which comes from `signoff run signoff/gc_core.toml`. The read noise is an
+estimate from .noise plus the sampled kT/C terms, because ngspice has no periodic noise analysis.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| read noise at FD, gain 4, 105 C | at most 400 uV | 391.8 uV | ff_hot | schematic |
-| read noise from the model | at most 400 uV | 385.8 uV | ff_hot | model |
-| main function at typical (gains 2 and 4) | at most 3% | 0.29% | tt, gain 2 | schematic |
-| main function at every corner | at most 3% | 0.68% | ff_hot, gain 2 | schematic |
-| linearity over 200 mV at 1.6 V, ss, -40 C | at most 1% | 0.76% | ss_cold | schematic |
-| linearity yield, 50 mismatch samples | at least 48 of 50 | 50 of 50 | ss_cold | schematic |
-| wake-up error | at most 1 mV | 0.18 mV | ss_cold | schematic |
-| power-down current | at most 300 nA | 20 nA | ff_hot | schematic |
-| active current | at most 60 uA | 31.3 uA | tt | schematic |
-| model against transistors, CDS gain | at most 2% | 0.30% | ff_hot, gain 2 | model |
-| phase margin, every loop | at least 60 deg | 69.4 deg | ff_hot | schematic |
-| reference start-up error | at most 1% | 0.07% | ss_cold | schematic |
+| read noise at FD, gain 4, 105 C | at most 400 uV | 314.7 uV | ff_hot | extracted leaves |
+| read noise from the model | at most 400 uV | 312.3 uV | ff_hot | model, extracted leaves |
+| main function at typical (gains 2 and 4) | at most 3% | 0.98% | tt, gain 4 | extracted leaves |
+| main function at every corner | at most 3% | 1.27% | ss_cold, gain 4 | extracted leaves |
+| linearity over 200 mV at 1.6 V, ss, -40 C | at most 1% | 0.62% | ss_cold | extracted leaves |
+| linearity on the joined core | at most 1% | 0.62% | ss_cold | extracted core |
+| linearity yield, 50 mismatch samples | at least 48 of 50 | 50 of 50 | ss_cold | extracted leaves |
+| wake-up error | at most 1 mV | 0.39 mV | ss_cold | extracted leaves |
+| power-down current | at most 300 nA | 21.3 nA | ff_hot | extracted leaves |
+| active current | at most 60 uA | 31.4 uA | tt | extracted leaves |
+| model against transistors, CDS gain | at most 2% | 0.71% | ff_hot, gain 4 | model, extracted leaves |
+| phase margin, every loop | at least 60 deg | 69.6 deg | ff_hot | extracted leaves |
+| reference start-up error | at most 1% | 0.07% | ss_cold | schematic (gc_bias) |
 | sequencer bench mismatches, unknown outputs | 0 | 0, 0 | | Icarus |
-| sequencer setup and hold slack, route violations | at least 0 ns, 0 | 17.2 ns, 0.19 ns, 0 | | OpenROAD |
-| stretch: read noise | at most 300 uV | 391.8 uV, missed | ff_hot | schematic |
-| stretch: linear range | at least 250 mV | 237.5 mV, missed | ss_cold | schematic |
+| sequencer setup and hold slack, route violations | at least 0 ns, 0 | 17.2 ns, 0.20 ns, 0 | | OpenROAD |
+| own row: read noise at ff, 105 C, 1.6 V | at most 400 uV | 319.2 uV | ff_hot, 1.6 V | extracted leaves |
+| own row: pixel range at ff, 105 C, 1.6 V | at least 160 mV | 233 mV | ff_hot, 1.6 V | extracted leaves |
+| own row: lowest FD level over the frames | at least 0 mV | 335 mV | ss_cold | extracted leaves |
+| own row: FD's move between a dark frame's samples | at most 5 mV | 1.1 mV | tt | extracted leaves |
+| stretch: read noise | at most 300 uV | 314.7 uV, missed | ff_hot | extracted leaves |
+| stretch: linear range | at least 250 mV | 234.4 mV, missed | ss_cold | extracted leaves |
 
-The rows that the specification judges on the extracted core (read noise and linearity) are met
-on the schematic only, and the layout is not drawn yet. signoff/pending lists these and every
-other part not built yet.
+Each drawn cell also passes its own configuration in signoff/ (DRC, LVS, extraction and one row
+on that cell alone); doc/design_notes.rst gives their figures. signoff/pending lists what is not
+built yet: the datasheet and the hold-droop bench.
 
 ## Getting started
 
 You need the `signoff` command on PATH: it is the project's sign-off, and only a run whose last
 line reads `SIGNOFF PASS` is signed off. You also need ngspice 45 with Icarus co-simulation,
-xschem, Icarus Verilog, OpenROAD-flow-scripts (for the sequencer's flow), the SKY130 PDK under
+xschem, Magic and netgen (for the layouts), KLayout's Python module (for the layout picture),
+Icarus Verilog, OpenROAD-flow-scripts (for the sequencer's flow), the SKY130 PDK under
 `PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
 
-Set up and run the main job, the whole circuit through the chain bench at typical:
+Set up and run the main job, the whole circuit through the chain bench at typical (it builds the
+netlists, the layouts and the sequencer first):
 
-    make netlist rtl
     make sim
 
-Set up and pass the tests (pytest, then the whole `signoff run`, then the list of what stays
-open):
+Set up and pass the tests (pytest, then `signoff run` on every configuration in signoff/, then
+the list of what stays open):
 
     python3 -m pip install numpy scipy matplotlib pytest
     make test
 
-`make test` prints signoff's verdict, then signoff/pending, which lists every part of the
-specification not built yet. No release is cut while that list holds anything. The CI script
+`make test` prints each configuration's verdict, then signoff/pending, which lists every part of
+the specification not built yet. No release is cut while that list holds anything. The CI script
 .ci/run installs what it needs and runs the same command.
 
 ## Using the macro
@@ -99,20 +110,38 @@ Hold PD high until both supplies are valid, then release it, and start a frame o
 high. After a supply ramp with PD low the sequencer's flip-flops hold arbitrary values, so READY
 means nothing until a PD pulse. Change every input on falling CLK edges. A frame takes 8 us: global
 reset, integration, the reset and signal samples with 1 us each, then a 4 us row in which S3 opens
-at cycle 10, S2 closes at cycle 12 and SH tracks from cycle 13 to cycle 35. The benches under tb/
-show the exact phases.
+at cycle 10, S2 closes at cycle 12 and SH tracks from cycle 13 to cycle 35. The sink holds its bias
+from the row's first cycle to its end. The benches under tb/ show the exact phases.
+
+RST must be asserted again after S1 opens and before BP falls, and stay asserted through the row
+until the next frame's reset ends (the benches raise it 50 ns after S1 opens, 50 ns before BP
+falls). BP's falling edge reaches FD through M1's gate capacitance, and a floating FD would be
+pulled below VSS, where its junction injects electrons that the transfer gate leaks into the
+photodiode during the next integration.
+
+## Layout
+
+The pixel is drawn at a 24 um square pitch, with a 23.4 x 8.5 um region (199 um2, 34.5% of the
+pitch) across its top free for the photodiode and its transfer gate, and FD's pad on that
+region's lower edge. The array lines run across the pixel edge to edge, so pixels tile. The column
+readout is 48 um wide, two pixel pitches, since odd and even columns are read at opposite edges of
+the array, and gc_core, the pixel joined to its column, is 48 x 233.3 um. `make layout` builds the
+GDS under build/gds, and `make layout-plot` draws doc/gc_core.png.
+
+![gc_core](doc/gc_core.png)
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells as xschem schematics |
-| spice/ | the column and the macro, joined by hand, and the sequencer's co-simulation wrapper |
+| layout/ | one Magic script per drawn cell, and gc_core, which joins them |
+| spice/ | the core and the macro, joined by hand, and the sequencer's co-simulation wrapper |
 | rtl/ | the sequencer, gc_ctrl.sv |
-| tb/ | one ngspice deck per row, the sequencer's Icarus bench |
+| tb/ | one ngspice deck per row, the drawn cells' own decks under tb/cells, the crossings' configuration, the sequencer's Icarus bench |
 | golden_column/ | the measurements that benches compute after ngspice |
 | model/ | the Python model and its command bench |
 | flow/, scripts/ | the sequencer's OpenROAD flow and the logic bench script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review, and the model's plots, which `make plots` draws |
+| signoff/ | the sign-off configurations (the macro's and one per drawn cell), the locked limits and the pending list |
+| doc/ | design notes, the design review, the model's plots (`make plots`) and the core's picture |
 | tests/ | pytest tests, and the planted faults under tests/faults/ |
