@@ -410,8 +410,8 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_pixel
      - sharing ratio error
      - at most 1%
-     - 0.227% at tt
-     - 0.211 to 0.227%
+     - 0.226% at tt
+     - 0.212 to 0.226%
      - 80.2 fF
    * - gc_sink
      - current drift through a held row

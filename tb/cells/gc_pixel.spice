@@ -7,14 +7,15 @@
 .param vreset={0.73 + 1.5*(vdd - 1.8)}
 
 * frame timing from each frame start
-.param tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u tbp=3.9u tsel=4u tframe=8u
+.param tamp=1u trst=1.3u ts2=2.3u ttg=2.4u ts1=3.8u trh=3.85u tbp=3.9u tsel=4u tframe=8u
 .param tshare={tsel+1.3u} tend={tsel+3.8u}
 .param fdstep=0.1
 
 vsup vdd 0 {vdd}
 
-* drive the pixel phases, repeated every frame
-vrst rstd 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0 {tframe-tedge} 0 {tframe} {vdd}) r=0
+* Drive the pixel phases, repeated every frame. RST closes again before BP
+* falls, as the macro's timing asks, so FD never floats below VSS.
+vrst rstd 0 pwl(0 {vdd} {trst} {vdd} {trst+tedge} 0 {trh} 0 {trh+tedge} {vdd} {tframe} {vdd}) r=0
 vbp bpd 0 pwl(0 0 {tamp} 0 {tamp+tedge} {vdd} {tbp} {vdd} {tbp+tedge} 0 {tframe} 0) r=0
 vs1 s1d 0 pwl(0 {vdd} {tamp} {vdd} {tamp+tedge} 0 {ts1} 0 {ts1+tedge} {vdd} {tframe} {vdd}) r=0
 vs2 s2d 0 pwl(0 {vdd} {tamp} {vdd} {tamp+tedge} 0 {ts2} 0 {ts2+tedge} {vdd}
