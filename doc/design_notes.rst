@@ -493,3 +493,14 @@ Planted faults
   a patched copy), and read_noise_model fails. It replaces a patch that shrank the hold
   capacitors: once the model read the pixel's extraction, that patch had to change the layout too,
   and a quarter-size unit of the cross-quad cannot keep both of its diagonal connections.
+
+Waveforms of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A whole dark and 100 mV frame at ff_hot, gain 4, on the extracted leaves (the chain bench's run in
+CI's `signoff run`) was read node by node: FD stays between 0.93 and 1.10 V, the hold nodes and
+the column within their rails, VBNH within 1.3 mV through the rows, and INN and OUT at or above
+0.96 V. One node dips below VSS: the amplifier output AMP, which floats once BP has fallen, is
+pulled to -46 mV when S2_N falls for the share and stays near there for about 1.2 us. AMP is no
+held node then (S1 and MS1D are off), and the only junction it can forward-bias is M2's n-well,
+by 46 mV, which passes well under 1 pA at 105 C, so nothing is done about it.
