@@ -2,7 +2,7 @@
 
 load gc_ota -silent
 
-# shared procs: rect, via, device, tap, drop
+# shared procs: rect, via, device, tap, drop, drivers
 source [file join [file dirname [info script]] procs.tcl]
 
 # draw a 0.6 um well-tie ring with li and met1 on every side

@@ -2,7 +2,7 @@
 
 load gc_sh -silent
 
-# shared procs: rect, via, device, tap, drop
+# shared procs: rect, via, device, tap, drop, drivers
 source [file join [file dirname [info script]] procs.tcl]
 
 # rails and ties
@@ -17,29 +17,9 @@ rect nwell 0.3 6.2 8.0 11.3
 set xa 1.6
 set xb 3.6
 set xc 5.6
-foreach {name x} [list mn1 $xa mn2 $xb] {
-  device $name $x 4.645 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1 guard 0 topc 1 botc 0
-}
-foreach {name x} [list mp1 $xa mp2 $xb] {
-  device $name $x 7.275 0 sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1 guard 0 topc 0 botc 1
-}
+drivers [list $xa $xb] {mn1 mn2} {mp1 mp2} 4.645 7.275 4.5 7.8 9.4 3.0 8.7
 device msn $xc 4.355 0 sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
 device msp $xc 7.355 0 sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35 nf 1 guard 0 topc 0 botc 1
-
-# tie the driver supplies straight to the rails
-foreach x [list $xa $xb] {
-  set strip [expr {$x - 0.32}]
-  rect met1 [expr {$strip - 0.115}] 2.0 [expr {$strip + 0.115}] 4.5
-  rect met1 [expr {$strip - 0.115}] 7.8 [expr {$strip + 0.115}] 9.4
-}
-
-# take the driver outputs up on met2
-foreach x [list $xa $xb] {
-  set strip [expr {$x + 0.32}]
-  drop $strip 4.5 [expr {$x + 0.6}] 3.0
-  drop $strip 7.8 [expr {$x + 0.6}] 8.7
-  rect met2 [expr {$x + 0.45}] 3.0 [expr {$x + 0.75}] 8.7
-}
 
 # Join the switch halves on met2, IN on the left up to the top edge and OUT
 # on the right down to the bottom edge, clear of the clock tracks. OUT sits

@@ -2,7 +2,7 @@
 
 load gc_sink -silent
 
-# shared procs: rect, via, device, tap, drop
+# shared procs: rect, via, device, tap, drop, drivers
 source [file join [file dirname [info script]] procs.tcl]
 
 # rails and ties
@@ -17,12 +17,7 @@ rect nwell 0.3 12.0 9.3 16.9
 set xa 1.6
 set xb 3.6
 set xc 5.6
-foreach {name x} [list mnd1 $xa mnd2 $xb] {
-  device $name $x 9.345 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1 guard 0 topc 1 botc 0
-}
-foreach {name x} [list mpd1 $xa mpd2 $xb] {
-  device $name $x 13.175 0 sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1 guard 0 topc 0 botc 1
-}
+drivers [list $xa $xb] {mnd1 mnd2} {mpd1 mpd2} 9.345 13.175 9.0 13.7 15.0 8.3 14.3
 device mtnb $xc 9.345 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
 device mtpb $xc 12.965 0 sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
 
@@ -32,20 +27,7 @@ set xm 15.6
 device msrc $xs 7.055 0 sky130_fd_pr__nfet_01v8 w 5 l 2 nf 2 guard 0 topc 1 botc 0
 device mcas $xm 7.055 0 sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 2 guard 0 topc 1 botc 0
 
-# tie the driver supplies straight to the rails
-foreach x [list $xa $xb] {
-  set strip [expr {$x - 0.32}]
-  rect met1 [expr {$strip - 0.115}] 2.0 [expr {$strip + 0.115}] 9.0
-  rect met1 [expr {$strip - 0.115}] 13.7 [expr {$strip + 0.115}] 15.0
-}
-
-# take the driver outputs and switch terminals to vertical met2 lines
-foreach x [list $xa $xb] {
-  set strip [expr {$x + 0.32}]
-  drop $strip 9.0 [expr {$x + 0.6}] 8.3
-  drop $strip 13.7 [expr {$x + 0.6}] 14.3
-  rect met2 [expr {$x + 0.45}] 8.3 [expr {$x + 0.75}] 14.3
-}
+# take the switch terminals to vertical met2 lines
 drop [expr {$xc - 0.22}] 9.0 [expr {$xc - 0.6}] 7.5
 drop [expr {$xc + 0.22}] 9.0 [expr {$xc + 0.6}] 8.3
 drop [expr {$xc - 0.22}] 13.3 [expr {$xc - 0.6}] 14.3

@@ -45,3 +45,21 @@ proc drop {strip y1 x y} {
       [expr {max($strip + 0.115, $x + 0.25)}] [expr {$y + 0.25}]
   via via1 $x $y
 }
+
+# Place two driver inverters, one column each at xs, nfet at ny below and
+# pfet at py above. Their supply strips run to the VSS rail (top at 2.0)
+# and the VDD rail (bottom at vdd), and each output strip drops to a met2
+# line from low to high.
+proc drivers {xs nfets pfets ny py ntop pbot vdd low high} {
+  foreach x $xs n $nfets p $pfets {
+    device $n $x $ny 0 sky130_fd_pr__nfet_01v8 w 0.42 l 0.35 nf 1 guard 0 topc 1 botc 0
+    device $p $x $py 0 sky130_fd_pr__pfet_01v8 w 0.84 l 0.35 nf 1 guard 0 topc 0 botc 1
+    set strip [expr {$x - 0.32}]
+    rect met1 [expr {$strip - 0.115}] 2.0 [expr {$strip + 0.115}] $ntop
+    rect met1 [expr {$strip - 0.115}] $pbot [expr {$strip + 0.115}] $vdd
+    set strip [expr {$x + 0.32}]
+    drop $strip $ntop [expr {$x + 0.6}] $low
+    drop $strip $pbot [expr {$x + 0.6}] $high
+    rect met2 [expr {$x + 0.45}] $low [expr {$x + 0.75}] $high
+  }
+}
