@@ -4,7 +4,8 @@ golden-column datasheet
 golden-column is one pixel and its column readout for a global-shutter image sensor in SKY130,
 meant for machine-vision cameras that must freeze fast motion. You tile the pixel into an array,
 place one column readout at the edge of every column, and feed the columns from gc_bias and
-gc_ctrl, one per column or one shared by many (see the row noise below). The macro delivers a held analog voltage per pixel, ready for your column ADC.
+gc_ctrl, one per column or one shared by many (see the row noise below). The macro delivers a
+held analog voltage per pixel, ready for your column ADC.
 
 Design
 ------
@@ -480,9 +481,9 @@ the power that this removes is the row noise. The rest is the column's own noise
 The row noise is the bias's noise on VBN, which also biases the OTA and is not held there, and on
 VBNC, the sink's cascode gate, which is not held because a held cascode gate takes the column's
 swing through its gate-drain capacitance. Of the 105 uV at ff_hot, VBN carries about 77 uV and
-VBNC about 71 uV (a scratch run of the noise bench with one line held at a time). The row noise appears only where one gc_bias feeds many columns.
-If each column has its own gc_bias the same noise is random from column to column and belongs
-to the column noise.
+VBNC about 71 uV (a scratch run of the noise bench with one line held at a time). The row noise
+appears only where one gc_bias feeds many columns. If each column has its own gc_bias the same
+noise is random from column to column and belongs to the column noise.
 
 In the bench VREF and the supplies are noiseless, so their share is yours to add. The last two
 rows give the rms at FD for a white noise density on VREF or VDD over the .noise band (100 kHz to

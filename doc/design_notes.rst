@@ -339,8 +339,8 @@ Sequencer
   the power-down bench raises PD just after t = 0.
 * Two gc_ctrl instances in one deck crash ngspice, since they share one Icarus runtime. Each deck
   holds one macro, and the block copies that the chain bench needs contain no sequencer.
-* The routed sequencer had 0.09 ns of hold slack (scripts/flow.sh) at the fast corner; a hold margin of 0.2 ns in
-  the flow gave 0.19 ns.
+* The routed sequencer had 0.09 ns of hold slack at the fast corner (scripts/flow.sh); a hold
+  margin of 0.2 ns in the flow gave 0.198 ns (signoff run, flow_hold_slack).
 * The sink's bias hold needs a control that rises before the PGA reset is sampled and falls when
   the row ends. The sequencer's HOLD output is its row register, high from the first rising edge
   that sees SEL until the edge that sees SEL low, 1 us before S3 opens. The logic bench checks it

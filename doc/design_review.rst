@@ -102,8 +102,11 @@ its severity, the fix, and the test or run that now covers it, named as it appea
      - Leaves pass DRC and LVS on their own while the wiring between them is never checked or
        extracted.
      - serious
-     - the joined pixel and column will be drawn as a top cell with its own analog configuration.
-     - not built yet; listed as layout_top in signoff/pending
+     - gc_core, the pixel joined to its column readout, is drawn as a top cell with its own
+       analog configuration: DRC, LVS against the leaves' netlists joined by spice/gc_core.spice,
+       extraction, and the linearity on the joined extraction.
+     - ``signoff run signoff/gc_core.toml`` (DRC, LVS, the linearity row at ss_cold); the planted
+       fault core_inn_out_swapped, caught by lvs:gc_core
    * - S3
      - After a supply ramp with PD low, the sequencer's flip-flops hold arbitrary values and
        READY may be high.
@@ -115,7 +118,8 @@ its severity, the fix, and the test or run that now covers it, named as it appea
      - Six capacitor units cannot be common-centroid at both gains.
      - minor
      - C1, the fixed C2 and the switched C2 are twelve separate 200 fF units in gc_pgacap.
-     - layout not built yet; listed as layout_gc_pgacap in signoff/pending
+     - the units are drawn as a 3 x 4 array on one centroid inside a dummy ring;
+       ``signoff run signoff/gc_pgacap.toml`` (pga_cap_ratio at gains 2 and 4)
    * - S5
      - A frame started 2 us after PD release gives the column far more than 2 us to wake.
      - serious
@@ -129,8 +133,8 @@ Review of the whole circuit
 
 The circuit as it first met every row was examined again in runs on its schematic (``signoff
 sim`` on the leaves' netlists) and a read of its waveforms, before the core was drawn (W1 to W3),
-and once more on the drawn leaves' extractions (W4). W1 and W2 changed the design, and W2 also the
-macro's timing.
+and once more on the drawn leaves' extractions (W4). Each of them changed the design, W2 also the
+macro's timing, and W4 the pixel's layout.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +151,12 @@ macro's timing.
        VBNC held by an ideal 1 uF the same run gave 315.5 uV, so about 40% of the noise power
        was the bias's, which every column of an array shares and which reads as row noise.
      - serious
-     - the sink holds its own bias: transmission gates and MIM capacitors in gc_sink sample VBN
-       and VBNC while the row is idle and hold them from the row start (the sequencer's HOLD
-       output), so the bias noise is frozen before the PGA reset and cancels in the CDS. 319.5
-       uV at ff, 105 C and 1.6 V (signoff sim noise).
+     - the sink holds its own bias: a transmission gate and a MIM capacitor in gc_sink sample
+       VBN while the row is idle and hold it from the row start (the sequencer's HOLD output), so
+       the bias noise on the sink's source gate is frozen before the PGA reset and cancels in the
+       CDS. A held VBNC as well gave 319.5 uV at ff, 105 C and 1.6 V but cost the sink's output
+       resistance, so the cascode gate stays on the VBNC line: 329.7 uV there on the schematic
+       (signoff sim noise) and 319.2 uV on the extracted leaves (signoff run).
      - own row read_noise_fast_hot_low_supply; read_noise and read_noise_model at every corner
    * - W2
      - With RST off, BP's falling edge reached the floating FD through M1's gate-to-source
@@ -169,7 +175,8 @@ macro's timing.
      - an always-off copy of S1 (MS1D) sits on C_R, so both hold nodes carry two equal switch
        junctions and the same subthreshold path to the amplifier output; the layout draws both
        nodes alike.
-     - the hold-droop bench of the datasheet is not built yet (listed in signoff/pending)
+     - own row hold_droop (a frame held 1 ms against one read at once, at most 400 uV at FD)
+       at every corner: 69.9 uV at ss_cold at worst and 3.3 uV at ff_hot (signoff run)
    * - W4
      - On the first drawn pixel, FD's wire ran from M1's gate under the S2_N and S1_N lines to its
        pad. S2_N's rising edge at the end of the reset sample lifted the floating FD by 24 to 31 mV
