@@ -552,6 +552,12 @@ it the difference is 0.005 mV and 3.3 uV. At tt and ss_cold the leakage is negli
 small figure left comes from the amplifier output AMP, which still settles after BP falls while
 the first row is read and couples slightly more to C_S than to C_R through the drawn wiring.
 
+The bench also reads the same error where the output sees it, through the share: the move of
+C_R's drop at the share between the two rows, referred to FD as 2/A times it (cds_error_fd_uv,
+which no row judges). It gives 18.2, 57.4 and 8.0 uV at tt, ss_cold and ff_hot in the same run,
+of the same order as the droop difference and also far under 400 uV. What separates the two
+readings, which also takes in the share's own switching, was not examined further.
+
 The bench sets ngspice's gmin to 1e-15 S. ngspice adds gmin across every junction, and its default
 of 1 pS passes about 1.4 pA into each hold node in proportion to its level, five times the
 junction model's own 0.28 pA at 105 C. With the default, the same bench gives 971 uV.

@@ -112,6 +112,8 @@ echo "a_amp = $&a_amp"
 let usable = fd_signal_mv gt 50 and a_amp gt 0.5
 if usable
   let hold_error_fd_uv = 1e6*abs(droop_cr - droop_cs)/a_amp
+  * a second reading, where the output sees it: the move of C_R's drop at
+  * the share between the rows, times 2/A; no row judges it
   let cds_error_fd_uv = 2e6*abs(cds_shift)/a_amp
   echo "cds_error_fd_uv = $&cds_error_fd_uv"
   echo "hold_error_fd_uv = $&hold_error_fd_uv"
