@@ -89,6 +89,6 @@ echo "first_frame_us = $&first_frame_us"
 echo "frame_us = $&frame_us"
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat v(rst) v(tg) v(bp) v(s1n) v(s2n) v(sel) v(xdut.s3) v(xdut.sh) v(xdut.g2) v(xdut.hold) v(fd) v(xdut.xcore.xpix.cr) v(vout)
+wrdata chain.dat v(rst) v(tg) v(bp) v(s1n) v(s2n) v(sel) v(xdut.s3) v(sh) v(xdut.ga) v(xdut.gb) v(xdut.hold) v(fd) v(xdut.xcore.xpix.cr) v(vout)
 .endc
 .end

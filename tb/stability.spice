@@ -4,6 +4,8 @@
 .param vref=1.2
 .option num_threads=1
 
+.include tb/common/adc_input.spice
+
 * With five loops in one deck, ngspice's operating point for the AC runs fails
 * at ss, -40 C with low passives and falls back to a transient one that leaves
 * the amplify-phase loops railed. A 1 Tohm shunt on every node and a gmin of
@@ -12,7 +14,7 @@
 .option rshunt=1e12 gmin=1e-11
 
 * PGA column with its loop broken at the OTA's inverting input
-.subckt bench_column PX PY VDD VSS s3=0 g2=0 sh=0
+.subckt bench_column PX PY VDD VSS s3=0 ga=0 gb=0 sh=0
 xbias VDD VSS VSS VBN VBNC VRST REP REP gc_bias
 
 * reference and switch levels
@@ -20,8 +22,10 @@ vrefs REFS VSS {vref}
 rref REFS REF 1k
 vs3 S3S VSS {s3*vddd}
 rs3 S3S S3 1k
-vg2 G2S VSS {g2*vddd}
-rg2 G2S G2 1k
+vga GAS VSS {ga*vddd}
+rga GAS GA 1k
+vgb GBS VSS {gb*vddd}
+rgb GBS GB 1k
 vsh SHS VSS {sh*vddd}
 rsh SHS SH 1k
 
@@ -32,20 +36,19 @@ ccol COL VSS 2p
 
 * leaves under test
 xsink COL VBN VBNC VSS VDD VSS gc_sink
-xpga COL PY OUT S3 G2 VDD VSS gc_pgacap
+xpga COL PY OUT REF S3 GA GB VDD VSS gc_pgacap
 xota REF PX OUT VBN VDD VSS gc_ota
 xsh OUT VOUT SH VDD VSS gc_sh
 
-* next stage: an off column-select switch and the bus beyond it
-xsel VOUT VSS BUS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cbus BUS VSS 1p
+* next stage: the column ADC's input, tracking with C3
+xadc VOUT SH VDD VSS adc_input
 
 * Bench-only DC paths for the nodes that only capacitors hold. At 1 GOhm the
 * junction leakage moves OUT by about 1 mV and the pole-zero pair sits below 1 kHz.
 rdc OUT PY 1g
 vmid MID VSS 0.8
 rvout VOUT MID 1g
-rbus BUS MID 1g
+rcin xadc.cin MID 1g
 .ends
 
 vsup vdd 0 {vdd}
@@ -59,26 +62,31 @@ cppd_servo fd_servo 0 2f
 vp_servo px_servo py_servo dc 0 ac 1
 ip_servo 0 px_servo dc 0 ac 0
 
-* reset phase, S3 closed and SH open, with the switched C2 on OUT (gain 4) or across S3 (gain 2)
-xreset_gain4 px_reset_gain4 py_reset_gain4 vdd 0 bench_column s3=1 g2=0 sh=0
+* reset phase, S3 closed and SH open, and amplify phase, S3 open and SH
+* tracking, at gains 8, 4 and 2
+xreset_gain8 px_reset_gain8 py_reset_gain8 vdd 0 bench_column s3=1 sh=0
+vp_reset_gain8 px_reset_gain8 py_reset_gain8 dc 0 ac 1
+ip_reset_gain8 0 px_reset_gain8 dc 0 ac 0
+xreset_gain4 px_reset_gain4 py_reset_gain4 vdd 0 bench_column s3=1 ga=1 sh=0
 vp_reset_gain4 px_reset_gain4 py_reset_gain4 dc 0 ac 1
 ip_reset_gain4 0 px_reset_gain4 dc 0 ac 0
-xreset_gain2 px_reset_gain2 py_reset_gain2 vdd 0 bench_column s3=1 g2=1 sh=0
+xreset_gain2 px_reset_gain2 py_reset_gain2 vdd 0 bench_column s3=1 ga=1 gb=1 sh=0
 vp_reset_gain2 px_reset_gain2 py_reset_gain2 dc 0 ac 1
 ip_reset_gain2 0 px_reset_gain2 dc 0 ac 0
-
-* amplify phase, S3 open and SH tracking
-xamplify_gain4 px_amplify_gain4 py_amplify_gain4 vdd 0 bench_column s3=0 g2=0 sh=1
+xamplify_gain8 px_amplify_gain8 py_amplify_gain8 vdd 0 bench_column s3=0 sh=1
+vp_amplify_gain8 px_amplify_gain8 py_amplify_gain8 dc 0 ac 1
+ip_amplify_gain8 0 px_amplify_gain8 dc 0 ac 0
+xamplify_gain4 px_amplify_gain4 py_amplify_gain4 vdd 0 bench_column s3=0 ga=1 sh=1
 vp_amplify_gain4 px_amplify_gain4 py_amplify_gain4 dc 0 ac 1
 ip_amplify_gain4 0 px_amplify_gain4 dc 0 ac 0
-xamplify_gain2 px_amplify_gain2 py_amplify_gain2 vdd 0 bench_column s3=0 g2=1 sh=1
+xamplify_gain2 px_amplify_gain2 py_amplify_gain2 vdd 0 bench_column s3=0 ga=1 gb=1 sh=1
 vp_amplify_gain2 px_amplify_gain2 py_amplify_gain2 dc 0 ac 1
 ip_amplify_gain2 0 px_amplify_gain2 dc 0 ac 0
 
 .control
 * A further loop joins the worst with its probe nodes px_NAME and py_NAME, its
 * sources vp_NAME and ip_NAME, and NAME added to this list.
-set loops = ( reset_gain4 reset_gain2 amplify_gain4 amplify_gain2 servo )
+set loops = ( reset_gain8 reset_gain4 reset_gain2 amplify_gain8 amplify_gain4 amplify_gain2 servo )
 
 * inject voltage, then current
 op
@@ -104,6 +112,7 @@ foreach loop $loops
   meas ac crossover_{$loop}_hz when loop_mag=1 fall=1
   meas ac phase_at_crossover_{$loop}_deg find loop_phase when loop_mag=1 fall=1
   let margin = 180 + phase_at_crossover_{$loop}_deg
+  let pm_{$loop} = margin
   echo "pm_{$loop}_deg = $&margin"
   if margin < phase_margin_deg
     let phase_margin_deg = margin
@@ -111,5 +120,12 @@ foreach loop $loops
 end
 
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* worst of the two gain-8 loops, for their own row
+let pm_gain8_deg = pm_reset_gain8
+if pm_amplify_gain8 < pm_gain8_deg
+  let pm_gain8_deg = pm_amplify_gain8
+end
+echo "pm_gain8_deg = $&pm_gain8_deg"
 .endc
 .end

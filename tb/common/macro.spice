@@ -10,9 +10,11 @@ vddd vddd 0 {vddd}
 vclk clkd 0 pulse(0 {vddd} 0 {tedge} {tedge} {50n-tedge} 100n)
 rclk clkd clk {rsrc}
 
-* gain pin and PGA reference
-vgain gaind 0 {gain > 3 ? vddd : 0}
-rgain gaind gainp {rsrc}
+* gain code and PGA reference
+vgain0 gain0d 0 {abs(gain - 4) < 1 ? vddd : 0}
+rgain0 gain0d gain0 {rsrc}
+vgain1 gain1d 0 {gain > 6 ? vddd : 0}
+rgain1 gain1d gain1 {rsrc}
 vref vrefd 0 1.2
 rref vrefd vref {rsrc}
 
@@ -21,9 +23,10 @@ rref vrefd vref {rsrc}
 xphoto fd tg tgd q photodiode
 
 * macro, with the 2 pF column line and the output's next stage
-xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gainp vref col vout ready golden_column
+xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gain0 gain1 vref col vout ready sh golden_column
 ccol col 0 2p
-xcolsel vout 0 bus 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbus bus 0 1p
-rbus bus busd 100k
-vbus busd 0 0.9
+
+* column ADC input on its own supply, outside the macro's current
+.include tb/common/adc_input.spice
+vadc vadc 0 {vdd}
+xadc vout sh vadc 0 adc_input

@@ -23,9 +23,11 @@ rclk clkd clk {rsrc}
 vpd pdd 0 pwl(0 {vddd} {tpd} {vddd} {tpd+tedge} 0)
 rpd pdd pd {rsrc}
 
-* gain pin, high at gain 4 only, and PGA reference
-vgain gaind 0 %gain_pin
-rgain gaind gainp {rsrc}
+* gain code and PGA reference
+vgain0 gain0d 0 %gain0_pin
+rgain0 gain0d gain0 {rsrc}
+vgain1 gain1d 0 %gain1_pin
+rgain1 gain1d gain1 {rsrc}
 vref vrefd 0 1.2
 rref vrefd vref {rsrc}
 
@@ -68,12 +70,13 @@ btransfer ppd 0 i={50u*v(q)*v(tgd)/vdd}
 bdrain q 0 i={50u*v(q)*v(tgd)/vdd}
 
 * macro, with the 2 pF column line and the output's next stage
-xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gainp vref col vout ready golden_column
+xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gain0 gain1 vref col vout ready sh golden_column
 ccol col 0 2p
-xcolsel vout 0 bus 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbus bus 0 1p
-rbus bus busd 100k
-vbus busd 0 0.9
+
+* column ADC input on its own supply, outside the macro's current
+.include "%root/tb/common/adc_input.spice"
+vadc vadc 0 {vdd}
+xadc vout sh vadc 0 adc_input
 
 .csparam t1={t1} t2={t2} tstop={tstop}
 
