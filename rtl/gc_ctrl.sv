@@ -7,10 +7,12 @@ module gc_ctrl (
     input  logic clk,
     input  logic pd,
     input  logic sel,
-    input  logic gain4,
+    input  logic gain0,
+    input  logic gain1,
     output logic s3,
     output logic sh,
-    output logic g2,
+    output logic ga,
+    output logic gb,
     output logic hold,
     output logic ready
 );
@@ -43,7 +45,8 @@ module gc_ctrl (
             sel_seen   <= 1'b0;
             s3         <= 1'b1;
             sh         <= 1'b0;
-            g2         <= 1'b0;
+            ga         <= 1'b0;
+            gb         <= 1'b0;
         end else begin
             sel_seen <= sel;
 
@@ -58,7 +61,11 @@ module gc_ctrl (
             if (row_start) begin
                 in_row <= 1'b1;
                 cycle  <= '0;
-                g2     <= !gain4;
+                // Decode the gain code only here, so a code that changes
+                // inside a row reaches the C2 groups at the next row start.
+                // Code 11 is reserved and reads as gain 8.
+                ga     <= !gain1;
+                gb     <= !gain1 && !gain0;
             end else if (in_row && !sel) begin
                 in_row <= 1'b0;
                 cycle  <= '0;

@@ -14,18 +14,21 @@
 * resets the logic only on the first rising CLK edge, and the outputs read 0
 * until then.
 
-.subckt gc_ctrl CLK PD SEL GAIN S3 SH G2 HOLD READY VDDD VSS
+.subckt gc_ctrl CLK PD SEL GAIN0 GAIN1 S3 SH GA GB HOLD READY VDDD VSS
 
 * inputs to logic levels
-ainputs [%vd(CLK VSS) %vd(PD VSS) %vd(SEL VSS) %vd(GAIN VSS)]
-+ [clk_d pd_d sel_d gain_d] gc_ctrl_in
+ainputs [%vd(CLK VSS) %vd(PD VSS) %vd(SEL VSS) %vd(GAIN0 VSS) %vd(GAIN1 VSS)]
++ [clk_d pd_d sel_d gain0_d gain1_d] gc_ctrl_in
 
 * sequencer
-alogic [clk_d pd_d sel_d gain_d] [s3_d sh_d g2_d hold_d ready_d] gc_ctrl_vvp
+* ivlng binds the input vector to the module's inputs and the output vector to
+* its outputs, each in the order the module declares them, not by name. Keep
+* both vectors in the module's port order.
+alogic [clk_d pd_d sel_d gain0_d gain1_d] [s3_d sh_d ga_d gb_d hold_d ready_d] gc_ctrl_vvp
 
 * outputs at VDDD levels
-aoutputs [s3_d sh_d g2_d hold_d ready_d]
-+ [%vd(S3 VSS) %vd(SH VSS) %vd(G2 VSS) %vd(HOLD VSS) %vd(READY VSS)] gc_ctrl_out
+aoutputs [s3_d sh_d ga_d gb_d hold_d ready_d]
++ [%vd(S3 VSS) %vd(SH VSS) %vd(GA VSS) %vd(GB VSS) %vd(HOLD VSS) %vd(READY VSS)] gc_ctrl_out
 
 * Use one threshold at VDDD/2 with no undefined band, because an unknown
 * level on CLK would give Icarus two rising edges for one. The levels follow
