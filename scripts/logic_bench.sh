@@ -43,8 +43,8 @@ checks=$(result "$work/gc_ctrl_reset_tb.log" checks)
 unknown_outputs=$(result "$work/gc_ctrl_reset_tb.log" unknown_outputs)
 
 # refuse a bench that stopped early
-(( compares >= 100000 )) || fail "only $compares comparisons were made"
-(( checks >= 900 )) || fail "only $checks reset checks were made"
+(( compares >= 250000 )) || fail "only $compares comparisons were made"
+(( checks >= 2500 )) || fail "only $checks reset checks were made"
 
 echo "logic_bench: $compares comparisons and $checks reset checks done"
 echo "mismatches = $mismatches"
