@@ -17,8 +17,8 @@ NOISE_TERMS = (("pixel_noise_uv", "pixel", "C0"), ("pga_reset_noise_uv", "PGA re
 ARRAY_TERMS = (("row_noise_uv", "row", "C3"), ("column_noise_uv", "column", "C4"))
 
 LOGIC = (("RST", "v(rst)"), ("TG", "v(tg)"), ("BP", "v(bp)"), ("S1_N", "v(s1n)"), ("S2_N", "v(s2n)"),
-         ("SEL", "v(sel)"), ("S3", "v(xdut.s3)"), ("SH", "v(xdut.sh)"), ("G2", "v(xdut.g2)"),
-         ("HOLD", "v(xdut.hold)"))
+         ("SEL", "v(sel)"), ("S3", "v(xdut.s3)"), ("SH", "v(sh)"), ("GA", "v(xdut.ga)"),
+         ("GB", "v(xdut.gb)"), ("HOLD", "v(xdut.hold)"))
 ANALOG = (("FD", "v(fd)"), ("CR", "v(xdut.xcore.xpix.cr)"), ("VOUT", "v(vout)"))
 BIAS = (("VBN", "v(xdut.vbn)"), ("VBNC", "v(xdut.vbnc)"), ("VRST", "v(xdut.vrst)"))
 

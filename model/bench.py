@@ -90,7 +90,8 @@ def drawn_capacitors(cells):
         "c_r": netlist.mim_capacitors(cells, "gc_pixel", "CR", "VSS"),
         "c1": netlist.mim_capacitors(cells, "gc_pgacap", "INN", "COL"),
         "c2": netlist.mim_capacitors(cells, "gc_pgacap", "INN", "OUT"),
-        "c2_switched": netlist.mim_capacitors(cells, "gc_pgacap", "G2N", "OUT"),
+        "c2_a": netlist.mim_capacitors(cells, "gc_pgacap", "NA", "OUT"),
+        "c2_b": netlist.mim_capacitors(cells, "gc_pgacap", "NB", "OUT"),
         "c3": netlist.mim_capacitors(cells, "gc_sh", "OUT", "VSS"),
     }
 
@@ -135,8 +136,9 @@ def run_capacitance(context, fd_reset, pga_gain):
                  f"rm{index} m{index} 0 1e9 noisy=0",
                  f"im{index} 0 m{index} dc 0 ac 1"]
         lines += [f"let c_mim{index} = imag(1/v(m{index}))/omega", f'echo "c_mim{index} = $&c_mim{index}"']
+    group_a, group_b = group_levels(pga_gain)
     text = deck("capacitance", mims="\n".join(mims), mim_lines="\n".join(lines), fd_reset=fd_reset,
-                g2=g2_level(pga_gain), frequency=FREQUENCY, **context["files"])
+                ga=group_a, gb=group_b, frequency=FREQUENCY, **context["files"])
     found = spice.run(text, "capacitance", context["folder"])
 
     names = [f"c_mim{index}" for index in range(len(shapes))]
@@ -144,7 +146,7 @@ def run_capacitance(context, fd_reset, pga_gain):
     c_s_node, c_share, c_fd, c_inn = spice.require(found, ["c_s_node", "c_share", "c_fd", "c_inn"], "capacitance")
     drawn = context["drawn"]
     caps = {name: total(parts, unit) for name, parts in drawn.items()}
-    c2 = caps["c2"] + (caps["c2_switched"] if pga_gain == 2 else 0)
+    c2 = c2_at(caps, pga_gain)
     caps.update(c_s_node=c_s_node, c_r_node=c_share - c_s_node, c_fd=c_fd,
                 c2_gain=c2, c_in=c_inn - caps["c1"] - c2)
     for name in ("c_s_node", "c_r_node", "c_fd", "c_in"):
@@ -157,8 +159,15 @@ def echo(name, expression):
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
 
-def g2_level(pga_gain):
-    return "vdd" if pga_gain == 2 else "0"
+def group_levels(pga_gain):
+    """Gate levels of C2's groups A and B: A is in at gains 4 and 2, B at gain 2."""
+    return ("vdd" if pga_gain < 8 else "0"), ("vdd" if pga_gain == 2 else "0")
+
+
+def c2_at(caps, pga_gain):
+    """C2 at a gain: the fixed unit, with group A at gains 4 and 2 and group B at gain 2."""
+    group_a, group_b = group_levels(pga_gain)
+    return caps["c2"] + (caps["c2_a"] if group_a != "0" else 0) + (caps["c2_b"] if group_b != "0" else 0)
 
 
 def run_ota(context, shift, c_load):
@@ -185,7 +194,7 @@ def run_mismatch(context, fd_reset, pga_gain):
     blocks = {name: [] for name in ("pixels", "pgas", "holds", "reset_lines", "signal_lines", "c1_lines", "c2_lines")}
     for k in range(SAMPLES):
         blocks["pixels"] += [f"xp{k} vdd 0 fd fd 0 vdd 0 0 vdd col{k} gc_pixel", f"xs{k} col{k} vbn vbnc 0 vdd 0 gc_sink"]
-        blocks["pgas"] += [f"vinn{k} pinn{k} 0 1.2", f"xc{k} pcol pinn{k} pout 0 {g2_level(pga_gain)} vdd 0 gc_pgacap"]
+        blocks["pgas"] += [f"vinn{k} pinn{k} 0 1.2", f"xc{k} pcol pinn{k} pout pref 0 {' '.join(group_levels(pga_gain))} vdd 0 gc_pgacap"]
         blocks["holds"] += [f"vcs{k} hold cs{k} 0", f"vcr{k} hold cr{k} 0"]
         for unit, (width, length) in enumerate(hold_units):
             blocks["holds"] += [f"xcs{k}_{unit} cs{k} 0 {netlist.MIM} W={width} L={length}",
@@ -221,7 +230,8 @@ def run_chain(context, pga_gain):
     if not rtl.is_file():
         raise BenchError(f"{rtl} is missing; run make rtl")
     os.symlink(rtl, link)
-    text = deck("chain", root=ROOT, gain_pin="{vddd}" if pga_gain == 4 else "0", **context["files"])
+    text = deck("chain", root=ROOT, gain0_pin="{vddd}" if pga_gain == 4 else "0",
+                gain1_pin="{vddd}" if pga_gain == 8 else "0", **context["files"])
     found = spice.run(text, "chain", context["folder"], minutes=10)
     fd_step, out_step, fd_reset = spice.require(found, ["fd_step", "out_step", "fd_reset_frame"], "chain")
     if fd_step < 0.05:
@@ -259,7 +269,7 @@ def evaluate(context):
 
     # refer the noise terms to FD, at gain 4 whatever the run's gain
     sampled = run_noise(context, fd_reset)
-    c2_four = caps["c2"]
+    c2_four = c2_at(caps, 4)
     pga_four = caps["c1"] / c2_four * gain.ota_factor(a_ota, caps["c1"], c2_four, caps["c_in"])
     terms = noise.read_noise(sampled["sampled_r"], sampled["sampled_s"], sampled["pga_reset"], sampled["amplify"],
                              caps["c_s_node"], caps["c_r_node"], sampled["a_ss"], sampled["g_ss"], pga_four)
@@ -334,8 +344,8 @@ def main():
     try:
         folder = os.path.abspath(setting("DIR"))
         pga_gain = read_number("GAIN", "4")
-        if pga_gain not in (2, 4):
-            raise BenchError(f"gain {pga_gain:g} is neither 2 nor 4")
+        if pga_gain not in (2, 4, 8):
+            raise BenchError(f"gain {pga_gain:g} is not 2, 4 or 8")
         files = {"header": os.path.abspath(setting("HEADER")), "cells": os.path.abspath(setting("NETLIST"))}
         context = {
             "folder": folder, "files": files, "gain": int(pga_gain), "temp": read_number("TEMP"),

@@ -7,6 +7,7 @@
 
 .model gc_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gc_ctrl.vvp"]
 .include tb/common/macro.spice
+.include tb/common/gain_code.spice
 .include tb/common/frames.spice
 
 * power-down released early, so READY rises long before the first frame

@@ -1,5 +1,5 @@
-* read noise at FD, gain 4: .noise estimate plus the sampled kT/C terms
-.param vdd=1.8 vddd=1.8
+* read noise at FD: .noise estimate plus the sampled kT/C terms
+.param vdd=1.8 vddd=1.8 gain=4
 .param kick=0.03
 
 * Each sampled term is the integrated .noise of the configuration that the
@@ -26,9 +26,11 @@ rvbnq vbnq vbn 1e15 noisy=0
 rvbncq vbncq vbnc 1e15 noisy=0
 
 .param fd_level=0.7
+.include tb/common/adc_input.spice
 .include tb/common/noise_phases.spice
 
 .csparam kick={kick}
+.csparam pga_gain={gain}
 
 .control
 op
@@ -94,12 +96,12 @@ foreach source vref vdd
   let band_a = mean((h_a[1,$&last] + h_a[0,$&prior])/2*df)*last
   let a = $a_ss
   let g = $g_ss
-  let at_fd = 1e-3*sqrt((band_r + band_s)/a^2 + band_p/(a/2*g)^2 + band_a/(a/2*g*4)^2)
+  let at_fd = 1e-3*sqrt((band_r + band_s)/a^2 + band_p/(a/2*g)^2 + band_a/(a/2*g*pga_gain)^2)
   echo "fd_uv_per_nv_$source = $&at_fd"
   alter $source acmag = 0
 end
 
-* refer each term to FD at gain 4
+* refer each term to FD at the run's gain
 let a_ss = $a_ss
 let g_ss = $g_ss
 let n_r = $n_r
@@ -108,7 +110,7 @@ let n_p = $n_p
 let n_a = $n_a
 let pixel = sqrt(n_r^2 + n_s^2)/a_ss
 let reset = n_p/(a_ss/2*g_ss)
-let amplify = n_a/(a_ss/2*g_ss*4)
+let amplify = n_a/(a_ss/2*g_ss*pga_gain)
 let total = 1e6*sqrt(pixel^2 + reset^2 + amplify^2)
 let pixel_uv = 1e6*pixel
 let reset_uv = 1e6*reset
@@ -125,7 +127,7 @@ let q_r = $q_r
 let q_s = $q_s
 let q_p = $q_p
 let q_a = $q_a
-let quiet = 1e6*sqrt((q_r^2 + q_s^2)/a_ss^2 + (q_p/(a_ss/2*g_ss))^2 + (q_a/(a_ss/2*g_ss*4))^2)
+let quiet = 1e6*sqrt((q_r^2 + q_s^2)/a_ss^2 + (q_p/(a_ss/2*g_ss))^2 + (q_a/(a_ss/2*g_ss*pga_gain))^2)
 let row_power = total^2 - quiet^2
 echo "column_noise_uv = $&quiet"
 if row_power >= 0

@@ -40,10 +40,12 @@ cppd ppd 0 2f
 xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gain0 gain1 vref col vout ready sh golden_column
 ccol col 0 2p
 
-* column ADC input on its own supply, outside the macro's current
+* column ADC input of 0.5 pF per unit, on its own supply, outside the
+* macro's current
+.param adc_units=1
 .include tb/common/adc_input.spice
 vadc vadc 0 {vdd}
-xadc vout sh vadc 0 adc_input
+xadc vout sh vadc 0 adc_input units={adc_units}
 
 .control
 tran 10n 20u

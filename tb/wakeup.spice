@@ -7,6 +7,7 @@
 
 .model gc_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gc_ctrl.vvp"]
 .include tb/common/macro.spice
+.include tb/common/gain_code.spice
 
 * Frame A starts as READY rises, 2 us after PD release, and frame B is its
 * settled twin. Frame C is captured, held through 3 us of power-down, and

@@ -62,12 +62,12 @@ def test_run_without_its_deck_fails(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("name, fields", [
     ("transfer", set()),
-    ("capacitance", {"mims", "mim_lines", "fd_reset", "g2", "frequency"}),
+    ("capacitance", {"mims", "mim_lines", "fd_reset", "ga", "gb", "frequency"}),
     ("ota", {"shift", "c_load"}),
     ("noise", {"fd_reset", "root"}),
     ("mismatch", {"pixels", "pgas", "holds", "reset_lines", "signal_lines", "c1_lines", "c2_lines",
                   "fd_reset", "fd_signal", "frequency"}),
-    ("chain", {"root", "gain_pin"}),
+    ("chain", {"root", "gain0_pin", "gain1_pin"}),
 ])
 def test_model_deck_has_a_title_and_its_fields(name, fields):
     text = (bench.DECKS / f"{name}.spice").read_text()

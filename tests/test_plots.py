@@ -170,7 +170,7 @@ def test_timing_missing_edge_fails(tmp_path):
     names = (folder / "chain.dat").read_text().splitlines()[0].split()
     lines = [line.split() for line in (folder / "chain.dat").read_text().splitlines()[1:]]
     for row in lines:
-        row[names.index("v(xdut.sh)")] = "0"
+        row[names.index("v(sh)")] = "0"
     (folder / "chain.dat").write_text("\n".join(" ".join(row) for row in [names] + lines) + "\n")
     with pytest.raises(plots.PlotError, match="SH"):
         plots.draw_timing(folder, tmp_path / "timing.png")

@@ -10,10 +10,8 @@ vddd vddd 0 {vddd}
 vclk clkd 0 pulse(0 {vddd} 0 {tedge} {tedge} {50n-tedge} 100n)
 rclk clkd clk {rsrc}
 
-* gain code and PGA reference
-vgain0 gain0d 0 {abs(gain - 4) < 1 ? vddd : 0}
+* gain code, from the deck's sources on gain0d and gain1d, and PGA reference
 rgain0 gain0d gain0 {rsrc}
-vgain1 gain1d 0 {gain > 6 ? vddd : 0}
 rgain1 gain1d gain1 {rsrc}
 vref vrefd 0 1.2
 rref vrefd vref {rsrc}
@@ -26,7 +24,9 @@ xphoto fd tg tgd q photodiode
 xdut vdd vddd 0 fd rst bp s1n s2n sel clk pd gain0 gain1 vref col vout ready sh golden_column
 ccol col 0 2p
 
-* column ADC input on its own supply, outside the macro's current
+* column ADC input of 0.5 pF per unit, on its own supply, outside the
+* macro's current
+.param adc_units=1
 .include tb/common/adc_input.spice
 vadc vadc 0 {vdd}
-xadc vout sh vadc 0 adc_input
+xadc vout sh vadc 0 adc_input units={adc_units}

@@ -11,6 +11,10 @@ xs vdd 0 fds fds 0 vdd 0 vdd 0 cols gc_pixel
 xsinks cols vbn vbnc 0 vdd 0 gc_sink
 rholds xs.cr 0 1e9 noisy=0
 
+* PGA gain code: group A in at gains 4 and 2, group B at gain 2
+vgasel gasel 0 {gain < 6 ? vddd : 0}
+vgbsel gbsel 0 {gain < 3 ? vddd : 0}
+
 * PGA reset: V_CR read, S3 closed, frozen on C1 when S3 opens
 xp vdd 0 0 0 0 0 vdd vdd vdd colp gc_pixel
 rholdp xp.cr crref 1e9 noisy=0
@@ -18,11 +22,11 @@ rholdp2 xp.cs crref 1e9 noisy=0
 ccolp colp 0 2p
 xsinkp colp vbn vbnc hi vdd 0 gc_sink
 rbiasp xsinkp.vbnh vbn 1e9 noisy=0
-xpgap colp innp outp hi 0 vdd 0 gc_pgacap
+xpgap colp innp outp vref hi gasel gbsel vdd 0 gc_pgacap
 xotap vref innp outp vbn vdd 0 gc_ota
 xshp outp voutp 0 vdd 0 gc_sh
-xselp voutp 0 busp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbusp busp 0 1p
+xadcp voutp 0 vdd 0 adc_input
+rholdadcp xadcp.cin crref 1e9 noisy=0
 
 * amplify phase: share, S3 open, SH tracking, frozen on C3 when SH opens
 xa vdd 0 0 0 0 0 vdd 0 vdd cola gc_pixel
@@ -30,12 +34,11 @@ rholda xa.cr crref 1e9 noisy=0
 ccola cola 0 2p
 xsinka cola vbn vbnc hi vdd 0 gc_sink
 rbiasa xsinka.vbnh vbn 1e9 noisy=0
-xpgaa cola inna outa 0 0 vdd 0 gc_pgacap
+xpgaa cola inna outa vref 0 gasel gbsel vdd 0 gc_pgacap
 xotaa vref inna outa vbn vdd 0 gc_ota
 rdca inna outa 1e9 noisy=0
 xsha outa vouta hi vdd 0 gc_sh
-xsela vouta 0 busa 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbusa busa 0 1p
+xadca vouta hi vdd 0 adc_input
 
 * small-signal A and G_SF at the reset point
 vfdg fdg 0 dc {fd_level} ac 1

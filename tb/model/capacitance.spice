@@ -40,10 +40,10 @@ xtgf fdf 0 ppdf 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 cppdf ppdf 0 2f
 
 * PGA input in the amplify phase, OUT held, column at its read level and
-* G2 high at gain 2 only
+* group A in at gains 4 and 2, group B at gain 2
 ecol colc 0 colh 0 1
 voutc outc 0 1.2
-xpgac colc innc outc 0 %g2 vdd 0 gc_pgacap
+xpgac colc innc outc vref 0 %ga %gb vdd 0 gc_pgacap
 xotac vref innc outc vbn vdd 0 gc_ota
 rholdc innc vref 1e9 noisy=0
 iinc 0 innc dc 0 ac 1

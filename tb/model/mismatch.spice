@@ -16,6 +16,7 @@ vfd fd 0 %fd_reset
 * PGA capacitors: COL or OUT driven, the current into INN taken
 vcol pcol 0 dc 0.8 ac 1
 vout pout 0 dc 1.2 ac 0
+vref pref 0 1.2
 %pgas
 
 * pixel hold capacitors, each pair driven from one source

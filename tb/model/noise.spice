@@ -15,8 +15,9 @@ ecr crref 0 rep 0 1
 * noiseless 1 Gohm path for the operating point. The sink's VBN is held
 * through the row, so the bias noise frozen there cancels in the CDS.
 
-* the sampled configurations at the transfer run's FD level
-.param fd_level=%fd_reset
+* the sampled configurations at the transfer run's FD level, gain 4
+.param fd_level=%fd_reset gain=4
+.include "%root/tb/common/adc_input.spice"
 .include "%root/tb/common/noise_phases.spice"
 
 .control

@@ -127,18 +127,19 @@ def timing(folder):
         "v(s2n)": [(tamp, 0), (ts2, high), (tshare, 0)],
         "v(sel)": [(tsel, high)],
         "v(xdut.s3)": [(s3_fall, 0)],
-        "v(xdut.sh)": [(sh_rise, high)],
-        "v(xdut.g2)": [],
+        "v(sh)": [(sh_rise, high)],
+        "v(xdut.ga)": [],
+        "v(xdut.gb)": [],
         "v(xdut.hold)": [(hold_rise, high)],
     }
 
     # edges that end a frame, also before the first one
     tail = {"v(s2n)": [(tend, high)], "v(sel)": [(tend, 0)], "v(xdut.s3)": [(hold_fall, high)],
-            "v(xdut.sh)": [(sh_fall, 0)], "v(xdut.hold)": [(hold_fall, 0)]}
+            "v(sh)": [(sh_fall, 0)], "v(xdut.hold)": [(hold_fall, 0)]}
 
     # rise at power-up or start high
     powered = {"v(rst)", "v(s1n)", "v(s2n)", "v(xdut.s3)"}
-    idle_high = {"v(sel)", "v(xdut.sh)", "v(xdut.hold)"}
+    idle_high = {"v(sel)", "v(sh)", "v(xdut.hold)"}
 
     waves = []
     for name, edges in per_frame.items():
