@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := gc_pixel gc_sink gc_ota gc_pgacap gc_sh
 
-.PHONY: all netlist rtl layout layout-plot sim check test plots pixel-dc figures sensor headroom crossings clean
+.PHONY: all netlist rtl layout layout-plot sim check test plots pixel-dc figures sensor headroom crossings adc-load clean
 
 all: netlist rtl
 
@@ -97,18 +97,24 @@ figures: pixel-dc
 	signoff sim signoff/golden_column.toml chain --corner tt --at gain=4 --out build/signoff/figures.chain
 	python3 -m golden_column.plots timing build/signoff/figures.chain/spec/chain/tt_gain_4.0 -o doc/timing.png
 
+# largest column ADC input that the main function allows: the chain at gain 8,
+# the slowest settling, with 8 pF and 16 pF on VOUT at every row's crossing
+adc-load: netlist rtl layout
+	signoff sim -j 4 --out build/signoff/adc_load signoff/golden_column.toml chain \
+	  --corner ss_cold,ff_hot --at gain=8 --at adc_units=16,32
+
 # device thresholds for the design notes' headroom table
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/golden_column.toml vt --corner $$corner; done
 
 # the crossings of the specification's ranges, once outside CI, for the design notes
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
+CROSSINGS := ss_cold_high_supply ff_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 crossings: netlist rtl layout
 	for corner in $(CROSSINGS); do \
 	  for bench in noise pixel_dc stability startup pd_current wakeup; do \
 	    signoff sim tb/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
-	  signoff sim tb/crossings.toml chain --corner $$corner --at gain=2,4 || exit 1; \
+	  signoff sim tb/crossings.toml chain --corner $$corner --at gain=2,4,8 || exit 1; \
 	done
 	signoff sim tb/crossings.toml pixel_dc --corner ff_hot_low_supply --samples 50
 

@@ -331,6 +331,48 @@ loop deck since merged into the stability bench, and scratch transients that are
 * A PMOS header on the replica's M1 source dropped 3.3 to 3.8 mV and moved the reset point. The
   power-down switch moved to M2's drain as an NMOS footer.
 
+Gain bank
+~~~~~~~~~
+
+The PGA had gains 2 and 4, with two fixed C2 units and two switched ones. It now has gains 8, 4
+and 2 on the same twelve 200 fF units: C1 is eight units, and C2 one fixed unit (C2F) with a
+group A of one unit and a group B of two, so C2 is one, two or four units.
+
+* The first gain-2 row after PD, or after a gain-4 row, read 27 mV high at VOUT at ff, -40 C and
+  2.0 V, and the chain's main function at gain 2 read 19.5% there (signoff sim chain, ff_hot at
+  -40 C, extracted leaves; 0.84% at gain 4). The switched units' plate G2N rested at VSS while
+  unused, and MG2P, a pfet_01v8 passing VREF with its body at VDD, charged it too slowly to reach
+  INN's level before S3 opened. A scratch on-resistance run of that device at W = 4, L = 0.5 gave
+  175 kOhm at ss, -40 C, 2.0 V and 95 kOhm at ff, -40 C, 2.0 V, against 3.5 and 2.3 kOhm for a
+  pfet_01v8_lvt of the same size with its body at VDD (2.7 kOhm with its body at VREF, too small
+  a gain for a well of its own). Each group now joins INN through a pfet_01v8_lvt (MAI 2/0.5,
+  MBI 4/0.5, so both poles sit near 1.4 ns) and rests at VREF through a 1/0.5 lvt (MAR, MBR)
+  while unused, so no row starts by moving charge onto a plate. With that change the main
+  function at ff, -40 C, 2.0 V is 0.39, 0.35 and 0.18% at gains 2, 4 and 8, and at ss, -40 C,
+  2.0 V 0.14, 0.25 and 0.95% (signoff sim chain, schematic).
+* The gain-change bench's first row after the first power-up read 12.9 mV off its settled twin
+  at tt (signoff sim gain_change, schematic). The bench joined C_S and C_R while PD was still
+  high, with the column unbiased and VRST not yet set, so that row's hold nodes differed from
+  those that every later row starts from. The bench now joins them after the bias is up, with
+  SEL high and S2 opening as SEL falls, as at a row's end. Every first row then reads within
+  0.04 mV of its settled twin at tt, ss_cold, ff_hot and both cold crossings.
+* Gain 8 settles slowest. The amplify loop at gain 8 crosses over at 0.40 MHz at tt, against
+  0.72 MHz at gain 4 (signoff sim stability, schematic), and at ss_cold the output is still about
+  1% short of its 530 mV step when SH opens, so the main function at gain 8 reads 1.39% there
+  against 0.25% at gain 4 (signoff sim chain, schematic). That is inside the 3% limit, and no
+  change was made.
+
+ADC input
+~~~~~~~~~
+
+Every whole-circuit bench loads VOUT with the column ADC's input: a 0.5 pF MIM capacitor behind a
+transmission gate that closes with SH, so that it tracks VOUT with C3 and opens with it. It sits on
+its own supply, so the macro's current rows do not count it. A larger input takes a smaller share
+of the SH switch's charge and the main function improves, at gain 8 and ss_cold 1.39, 1.22, 0.86
+and 0.64% for 0.5, 2, 4 and 8 pF. At 16 pF the OTA no longer settles through the SH switch and the
+main function misses at ss_cold (9.2%) and at ff, -40 C, 2.0 V (5.4%) (``make adc-load`` and
+scratch runs of the chain at gain 8, schematic).
+
 Sequencer
 ~~~~~~~~~
 
@@ -345,6 +387,15 @@ Sequencer
   the row ends. The sequencer's HOLD output is its row register, high from the first rising edge
   that sees SEL until the edge that sees SEL low, 1 us before S3 opens. The logic bench checks it
   against the reference model and the nominal row's fixed cycles.
+* The gain pins are a two-bit code, GAIN1 and GAIN0, which gc_ctrl decodes at the row start
+  into GA and GB, the switches of C2's groups A and B. Code 11 is reserved and reads as gain 8.
+  PD clears GA and GB, so both groups are out, with their plates at VREF, until the first row
+  latches a code. The first bench did not compile, because Icarus 13 rejects array parameters;
+  its list of code pairs and change cycles is now held in initialised variables. The logic bench
+  checks every code and every ordered change between two codes at a different cycle inside a
+  row, with 267398 comparisons and no mismatch, and 2556 reset checks with no unknown output
+  (signoff sim logic). The routed sequencer keeps 17.18 ns of setup slack at the slow corner and
+  0.182 ns of hold slack at the fast corner, with no route violations (signoff sim flow).
 
 Layout
 ------

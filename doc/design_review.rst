@@ -187,3 +187,84 @@ macro's timing, and W4 the pixel's layout.
        and the RST and VRST lines lie between FD and the sample lines. The coupling from S2_N fell
        to 0.001 fF and the dark-frame step to 0.3 to 1.1 mV; FD's capacitance fell by 1.2 fF.
      - own row fd_dark_shift (at most 5 mV) on the chain bench at every corner
+
+Review of the drawn core and of the gain bank
+---------------------------------------------
+
+The drawn macro was run again at the crossings that the locked corners miss (``signoff sim`` on
+the drawn leaves' extractions), which found D1. The plan's next part (three gains, a smaller pixel
+gain spread and the ADC input on VOUT) was then reviewed by hand against the landed design's
+figures, which found P1 to P5, before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The first gain-2 row after PD or after a gain-4 row read high at ff, -40 C, 2.0 V. The
+       switched C2's plate G2N rested at VSS, and MG2P, a pfet_01v8 passing 1.2 V with its body at
+       VDD, charged it at about 1 V/us, so G2N was 52 mV short of INN when S3 opened. The row read
+       27 mV high at VOUT, and the chain's main function at gain 2 read 19.5% on the extracted
+       leaves.
+     - serious
+     - see P2: every C2 switch is a pfet_01v8_lvt sized at ss, -40 C, 2.0 V, and every unused
+       plate rests at VREF, the level of INN.
+     - own rows gain_change, gain_change_fast_cold and gain_change_slow_high_supply (the first
+       row after PD and after each other gain, at gains 2, 4 and 8); main_function_fast_cold
+   * - P1
+     - A per-pixel self-reset level by a short from AMP to FD puts M1 and M2 in series as two
+       diodes across BP. At ss_cold they need about 2.0 V against a 1.6 V supply, so the loop sits
+       in weak inversion (15 nA at FD = 615 mV in a run of the pixel's schematic) and cannot settle
+       in the 1 us window or keep A near 1.6.
+     - serious
+     - none built. The reset level stays global, set by the servo at every corner, and the gain
+       spread is cut by sizing M2, whose gate is not on FD. A stored-offset form would work at
+       every corner but costs four devices, a capacitor and two array lines per pixel and adds
+       to FD.
+     - the self-biased point at tt, ss_cold and ff_hot in the design notes (``make self-reset``);
+       own row pixel_gain_spread
+   * - P2
+     - The gain switch passes VREF, so its overdrive moves only with its threshold and body
+       effect, and it is weakest at ss, -40 C and 2.0 V, not at ff. A switch sized at ff fails
+       there, and in every gain-2 row its resistance sits in series with the switched C2 behind
+       the OTA.
+     - serious
+     - C2 is one fixed unit and two switched groups (one and two units). Each group joins INN
+       through a pfet_01v8_lvt of W = 2 or 4 um (about 3.5 kOhm for the larger at ss, -40 C,
+       2.0 V), so its pole sits above 100 MHz at every gain, and rests at VREF through a W = 1 um
+       lvt while unused.
+     - own rows main_function_fast_cold, main_function_slow_high_supply (every gain) and
+       main_function_full_swing_cold (a 200 mV frame at gain 2); the gain-change rows
+   * - P3
+     - VOUT is C3 with no buffer. An ADC input of C_ADC that connects after SH opens divides the
+       held sample by C3/(C3 + C_ADC) (100 fF loses 9%), and an input that keeps its last sample
+       adds that share of it to the next.
+     - serious
+     - the ADC input must track VOUT while SH is high and open with it. Every whole-circuit
+       bench loads VOUT with such an input of 0.5 pF (a transmission gate on SH and a MIM
+       capacitor), the stability bench includes it at every gain, and the datasheet gives the
+       largest input that the main function allows.
+     - main_function at every gain; pga_stability and pga_stability_gain8 with the ADC input on
+       VOUT; ``make adc-load``
+   * - P4
+     - A device added on FD changes the conversion gain of every mode. A switch between AMP and FD
+       adds its junction and overlap, and capacitance between AMP and FD counts about (1 + A)
+       times, about 0.5 fF or 7% of FD.
+     - minor
+     - no device is added on FD (see P1), and only devices whose gate is off FD are resized; the
+       sensor figures are run again after any change to FD's devices.
+     - ``make sensor`` (C_FD and the conversion gain on the extracted core)
+   * - P5
+     - A self-reset range counted from the self-biased point ignores the step of the FD switch as
+       it opens (35 to 40 mV for a 0.42/0.15 um switch), so the range left at ff_hot is about
+       0.17 V, not 0.21 V.
+     - minor
+     - no self-reset switch (see P1); every range is counted from the level that FD reaches after
+       its last switch, RST, opens, as pixel_dc does.
+     - pixel_dc's sweep from the post-reset level: pixel_range_fast_hot_low_supply,
+       linearity_yield
