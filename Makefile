@@ -30,7 +30,7 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@
 
 build/gds/gc_core.gds: $(patsubst %,build/gds/%.gds,$(DRAWN))
-build/gds/gc_sh.gds build/gds/gc_sink.gds build/gds/gc_ota.gds: layout/procs.tcl
+build/gds/gc_sh.gds build/gds/gc_sink.gds build/gds/gc_ota.gds build/gds/gc_pgacap.gds: layout/procs.tcl
 
 # gc_core's netlist for LVS: the drawn leaves, then the joined core
 build/netlist/gc_core.spice: spice/gc_core.spice $(patsubst %,build/netlist/%.spice,$(DRAWN))

@@ -6,14 +6,17 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# place a contact at (x, y) with 0.5 um pads on both metals
-array set pads {mcon {li met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4}}
+# Place a contact at (x, y) with 0.5 um pads on both metals. A via4 gets
+# 1.6 um pads, the width of the thinnest met5.
+array set pads {mcon {li met1} via1 {met1 met2} via2 {met2 met3} via3 {met3 met4} via4 {met4 met5}}
+array set cut_half {mcon 0.15 via1 0.15 via2 0.2 via3 0.2 via4 0.59}
 proc via {type x y} {
-  global pads
+  global pads cut_half
+  set pad [expr {$type eq "via4" ? 0.8 : 0.25}]
   foreach layer $pads($type) {
-    rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
   }
-  set half [expr {$type eq "mcon" || $type eq "via1" ? 0.15 : 0.2}]
+  set half $cut_half($type)
   rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
