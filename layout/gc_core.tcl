@@ -71,7 +71,7 @@ rect met1 17.0 207.3 48 207.9
 rect met2 23.5 181.3 24.3 189.0
 
 # C2: the shared lines, each 0.5 um wide across the column
-foreach {name y} {G2 182.4 S3 183.4 VREF 184.4 VBNC 185.4 VBN 186.4 HOLD 187.4} {
+foreach {name y} {GA 181.9 GB 182.8 S3 183.7 VREF 184.6 VBNC 185.5 VBN 186.4 HOLD 187.3} {
   rect met1 0 $y 48 [expr {$y + 0.5}]
   set line($name) [expr {$y + 0.25}]
 }
@@ -89,17 +89,16 @@ rect met2 1.85 $line(VBNC) 2.35 [expr {$ysink + 6.95}]
 via 2.1 $line(VBNC)
 rect met2 1.85 [expr {$ysink + 6.45}] 4.0 [expr {$ysink + 6.95}]
 
-# Take G2 and S3 from gc_pgacap's lower left up its edge on met2, under the
-# dummy column. S3 first rises on met1, because G2 covers its port on met2.
-rect met2 0.15 [expr {$ypga + 5.4}] 0.45 $line(G2)
-via 0.3 $line(G2)
-rect met1 1.05 [expr {$ypga + 5.2}] 1.55 [expr {$ypga + 12.6}]
-via 1.3 [expr {$ypga + 12.35}]
-rect met2 1.1 [expr {$ypga + 12.35}] 1.5 $line(S3)
-via 1.3 $line(S3)
+# take S3, GA and GB from gc_pgacap's lower left up its edge on met2, under
+# the dummy column
+foreach {name x y} {S3 0.3 5.2 GA 1.0 5.15 GB 1.7 5.95} {
+  rect met2 [expr {$x - 0.15}] [expr {$ypga + $y}] [expr {$x + 0.15}] $line($name)
+  via $x $line($name)
+}
 
-# Drop VREF and VBN down the right margin, past gc_pgacap, to the OTA's
-# INP and VBN, which the mirror puts on its right edge.
+# Drop VREF and VBN down the right margin to the OTA's INP and VBN, which
+# the mirror puts on its right edge. VREF passes over gc_pgacap's own VREF
+# port on the way.
 rect met2 45.15 [expr {$yota + 74.5}] 45.55 $line(VREF)
 via 45.35 $line(VREF)
 rect met2 44.5 [expr {$yota + 74.5}] 45.55 [expr {$yota + 75.0}]
@@ -113,7 +112,7 @@ jog 30.65 0.75 106.45 0.5
 jog 40.0 35.0 106.15 0.3
 
 # C3: tie gc_pgacap's VSS rail to the OTA's
-rect met1 17.0 [expr {$yota + 77.7}] 19.0 [expr {$ypga + 1.1}]
+rect met1 9.0 [expr {$yota + 77.7}] 11.0 [expr {$ypga + 1.1}]
 
 # C4: OUT on from the OTA's strap to gc_sh's IN
 rect met2 0.25 25.4 1.25 [expr {$yota + 0.3}]
@@ -125,10 +124,6 @@ foreach {y1 y2} {43.5 45.5 76.2 78.2} {
   rect met1 0 [expr {$yota + $y1}] 15.0 [expr {$yota + $y2}]
   rect met1 45.0 [expr {$yota + $y1}] 48 [expr {$yota + $y2}]
 }
-
-# run gc_pgacap's VDD above its INN and OUT strips, clear of the array
-rect met1 0 [expr {$ypga + 14.7}] 2.0 [expr {$ypga + 19.6}]
-rect met1 0 [expr {$ypga + 19.0}] 48 [expr {$ypga + 19.6}]
 
 # carry the sink's VSS rail to both edges
 rect met1 0 $ysink 3.0 [expr {$ysink + 2.0}]
@@ -145,7 +140,7 @@ via 0.45 13.35
 
 # Join the VDD and VSS lines on two met2 spines down the right margin
 rect met2 46.55 11.7 47.05 206.8
-foreach y [list 12.1 [expr {$yota + 44.5}] [expr {$ypga + 19.3}] 206.4] {via 46.8 $y}
+foreach y [list 12.1 [expr {$yota + 44.5}] [expr {$ypga + 13.0}] 206.4] {via 46.8 $y}
 rect met2 47.35 0 47.75 207.9
 foreach y [list 1.0 [expr {$yota + 77.2}] [expr {$ysink + 1.0}] 207.6] {via 47.55 $y}
 
@@ -162,14 +157,15 @@ foreach {name layer x1 y1 x2 y2} [list \
   S2_N met2 0 [expr {$ypix + 8.7}] 0.5 [expr {$ypix + 9.2}] \
   SEL  met2 0 [expr {$ypix + 3.14}] 0.5 [expr {$ypix + 3.64}] \
   COL  met1 0.1 [expr {$ypix + 23.5}] 0.5 [expr {$ypix + 24.0}] \
-  VREF met1 0 184.4 0.5 184.9 \
+  VREF met1 0 [expr {$line(VREF) - 0.25}] 0.5 [expr {$line(VREF) + 0.25}] \
   VOUT met2 6.35 0 6.85 0.5 \
-  S3   met1 0 183.4 0.5 183.9 \
-  G2   met1 0 182.4 0.5 182.9 \
+  S3   met1 0 [expr {$line(S3) - 0.25}] 0.5 [expr {$line(S3) + 0.25}] \
+  GA   met1 0 [expr {$line(GA) - 0.25}] 0.5 [expr {$line(GA) + 0.25}] \
+  GB   met1 0 [expr {$line(GB) - 0.25}] 0.5 [expr {$line(GB) + 0.25}] \
   SH   met1 0 13.1 0.5 13.6 \
-  HOLD met1 0 187.4 0.5 187.9 \
-  VBN  met1 0 186.4 0.5 186.9 \
-  VBNC met1 0 185.4 0.5 185.9] {
+  HOLD met1 0 [expr {$line(HOLD) - 0.25}] 0.5 [expr {$line(HOLD) + 0.25}] \
+  VBN  met1 0 [expr {$line(VBN) - 0.25}] 0.5 [expr {$line(VBN) + 0.25}] \
+  VBNC met1 0 [expr {$line(VBNC) - 0.25}] 0.5 [expr {$line(VBNC) + 0.25}]] {
   rect $layer $x1 $y1 $x2 $y2
   label $name c $layer
   port make [incr index]
