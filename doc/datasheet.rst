@@ -265,7 +265,7 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - linearity on the joined core (``signoff run signoff/gc_core.toml``)
      - at most 1%
-     - 0.62%
+     - 0.64%
      - ss_cold
      - extracted core
    * - linearity yield, 50 mismatch samples with 160 mV of range
@@ -369,9 +369,9 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
      - at most 0.1%
      - 0.0079% at ff_hot
    * - gc_pgacap
-     - C1/C2 error at gains 2 and 4
+     - C1/C2 error at gains 8, 4 and 2
      - at most 0.2%
-     - 0.081% at ff_hot
+     - 0.063% at ff_hot
    * - gc_ota
      - phase margin in unity gain with 1.6 pF
      - at least 60 deg
@@ -383,7 +383,7 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
    * - gc_core
      - linearity over 200 mV at gain 4
      - at most 1%
-     - 0.617% at ss_cold
+     - 0.641% at ss_cold
 
 Both stretch rows are missed and gate nothing. The read noise misses 300 uV by 15 uV at ff_hot
 (see the noise below); the linear range is set by M1 leaving saturation at 1.6 V and -40 C.
@@ -589,8 +589,8 @@ pixel edge to edge on metal2 and COL up its left edge on metal1, so pixels tile.
 a cross-quad of four units with dummies.
 
 The column readout is 48 um wide, and gc_core, the pixel joined to its column, is 48 x 233.3 um.
-The lines that every column shares (VBN, VBNC, HOLD, VREF, S3, G2, SH, VDD and VSS) cross the full
-width, so column readouts abut. gc_bias is not drawn. ``make layout`` builds the GDS under
+The lines that every column shares (VBN, VBNC, HOLD, VREF, S3, GA, GB, SH, VDD and VSS) cross the
+full width, so column readouts abut. gc_bias is not drawn. ``make layout`` builds the GDS under
 build/gds.
 
 .. figure:: gc_core.png

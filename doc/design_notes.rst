@@ -368,8 +368,10 @@ The column readout is 48 um wide, two pixel pitches, because odd and even column
 opposite edges of the array. gc_core stacks, from the top, the pixel over the column's left 24 um,
 gc_sink (21.3 x 17 um), gc_pgacap (48 x 74 um), gc_ota (45 x 78.2 um, mirrored so that its INN and
 OUT face gc_pgacap's) and gc_sh (24.5 x 24.9 um), with routing channels between them; the core is
-48 x 233.3 um. The lines that every column shares (VBN, VBNC, HOLD, VREF, S3, G2, SH, VDD and VSS)
-cross the full 48 um, so column readouts abut.
+48 x 233.3 um. The lines that every column shares (VBN, VBNC, HOLD, VREF, S3, GA, GB, SH, VDD and
+VSS) cross the full 48 um, so column readouts abut. gc_pgacap keeps its 74 um height with three
+gains: its drivers and switches fit in the 20 um under the array, the drivers in five columns at
+the left and the switches beside them, and S3, GA, GB and VREF reach it on the core's margins.
 
 Matching
 ~~~~~~~~
@@ -381,10 +383,14 @@ Matching
   follower's and MDUM's gate drops are mirrored. Extracted, C_S carried 15.3 fF of parasitics and
   C_R 14.6 fF in the first drawing. FD, M1 and RST sit together under the FD pad, away from the
   lines that switch at the samples (see the layout failures).
-* gc_pgacap's twelve 200 fF units form a 3 x 4 array, rows A B A, A C A, A C A, A B A (A the eight
-  units of C1, B the fixed C2, C the switched C2), so all three share the array's centre, inside a
-  ring of dummies (2 um wide at the sides, where full units do not fit in 48 um). INN runs on the
-  top plates in metal4, COL and OUT on the bottom plates in metal3.
+* gc_pgacap's twelve 200 fF units form a 3 x 4 array inside a ring of dummies (2 um wide at the
+  sides, where full units do not fit in 48 um). The eight units of C1 fill the outer columns, and
+  the centre column holds, from the top, B, A, F and B (F the fixed unit of C2, A and B its two
+  groups), so the B pair and F with A are centred on the array and F alone sits half a pitch
+  below. COL and OUT run on the bottom plates in metal3. F joins the left column's top plates on
+  metal4, each outer column's top plates are strapped to INN by a met5 line on its outer side, and
+  NA and NB run down over the centre column on met5, so every column carries met5 over its units
+  (see the layout failures).
 * The OTA's input pair is one row of ten fingers, dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy, with N1
   and N2 on met2 buses of equal length, and its mirror load is dummy, M3 M4 M4 M3, dummy. CC is
   four 19.25 um units, the kit's MIM generator stopping at 30 um.
@@ -420,11 +426,11 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
      - 0.0022 to 0.0079%
      - 42.2 fF
    * - gc_pgacap
-     - C1/C2 error at gains 2 and 4
+     - C1/C2 error at gains 8, 4 and 2
      - at most 0.2%
-     - 0.081% at ff_hot
-     - 0.063 to 0.081%
-     - 206.9 fF
+     - 0.063% at ff_hot
+     - 0.049 to 0.063%
+     - 275.0 fF
    * - gc_ota
      - phase margin in unity gain, 1.6 pF
      - at least 60 deg
@@ -440,13 +446,43 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_core
      - linearity over 200 mV, gain 4
      - at most 1%
-     - 0.617% at ss_cold
+     - 0.641% at ss_cold
      - ss_cold only
-     - 838.6 fF
+     - 914.1 fF
+
+gc_pgacap is 48 x 74 um. C1/C2 falls short of the gain at every gain and corner:
+
+.. list-table:: gc_pgacap ratio error by gain (signoff run signoff/gc_pgacap.toml, extracted)
+   :header-rows: 1
+
+   * - gain
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 8
+     - 0.055%
+     - 0.049%
+     - 0.063%
+   * - 4
+     - 0.050%
+     - 0.044%
+     - 0.057%
+   * - 2
+     - 0.044%
+     - 0.039%
+     - 0.050%
+
+INN and OUT share 9.585 fF in the extraction, of which 9.276 fF is F's own coupling beside the
+kit's device. Trial extractions of copies with one part left out put the other 0.309 fF at the
+left column's top plates facing the centre column's bottom plates (0.135 fF), the reset switch
+(0.058 fF), F's link across its own bottom plate (0.055 fF), the INN bus over OUT (0.043 fF) and
+INN's port line (0.015 fF). Each C1 unit reads 9.470 fF beside the kit's device, and NA and NB
+carry 0.32 and 0.68 fF to OUT beyond their units' own.
 
 gc_core's LVS compares the flattened layout with build/netlist/gc_core.spice, the leaves' netlists
-followed by spice/gc_core.spice. Its wiring adds about 146 fF to the leaves' own 693 fF, of which
-COL takes 5.9 fF, OUT 5.5 fF and INN 0.6 fF, with no added INN-to-OUT or INN-to-COL coupling.
+followed by spice/gc_core.spice. Its wiring adds about 153 fF to the leaves' own 761 fF, of which
+COL takes 6.0 fF and INN 0.5 fF. The coupling from INN to OUT grows by 0.002 fF, to 9.587 fF with
+F's own, and that from INN to COL not at all.
 Magic extracts about 9 fF between the plates of every MIM unit beside the kit's device, so C1 and
 C2 read 4.7% high and the OTA's compensation 4.6% high; the ratios are unchanged.
 
@@ -469,6 +505,22 @@ Layout failures
   1e-5. Over the whole output range (1.2 V against 0.5 V) the spread is 1.33 mV at tt and 2.04 mV
   at ff_hot, a hold step linear in the input at 1.9 to 2.9 mV per volt. That is a 0.19 to 0.29%
   gain error, inside the gain budget's 0.5%, so the row takes the worse of two 280 mV steps.
+* The first drawing of gc_pgacap for three gains gave a ratio error of 0.172% at tt and 0.196% at
+  ff_hot, worst at gain 8, where F alone is C2. INN and OUT shared 0.47 fF beyond F's own,
+  0.141 fF of it in the reset switch, and Magic couples a met5 line to a bottom plate at every unit
+  edge that it crosses, so NA and NB over the centre column added 0.28 and 0.65 fF to OUT. The
+  reset switch is now contacted over 30% of each strip (``diffcov 30``), its INN and OUT ends
+  apart, which leaves 0.058 fF. OUT meets the INN bus under a wider met3 plate on VSS, 1.85 um
+  below OUT's via, and the outer columns' metal4 chains and INN down-leads gave way to met5 straps
+  on the outer side of each outer column, away from OUT, which couple C1 to its own bottom plates
+  as NA and NB couple C2. The worst error is now 0.063%.
+* Magic reported "MiM cap contact width < 0.32um" beside via4s that landed on top plates, where
+  the via cut a strip of under 0.32 um from the top-plate contact. Each via4 now lands 3.975 um
+  below its unit's centre, as the two-gain drawing's G2N via did, and at least 0.32 um inside the
+  contact's sides.
+* OUT's via down to met2, moved up between the bottom dummies, came within 1.34 um of their MIM
+  (capm.11) and within 0.4 um of the large met3 of the VSS plate joined to the dummy ring
+  (met3.3c and met3.3d). It sits below the dummy row again, 1.85 um above the INN bus.
 * gc_core's first VSS strap between gc_ota and gc_pgacap, 7 um wide, made a wide-metal region with
   gc_pgacap's rail where metal1 needs 0.28 um of spacing; at 2 um it is clean.
 * On the first drawn pixel a dark frame moved FD by 27.7, 23.9 and 30.6 mV between its two samples

@@ -117,9 +117,10 @@ its severity, the fix, and the test or run that now covers it, named as it appea
    * - S4
      - Six capacitor units cannot be common-centroid at both gains.
      - minor
-     - C1, the fixed C2 and the switched C2 are twelve separate 200 fF units in gc_pgacap.
+     - C1, the fixed unit of C2 and its two switched groups are twelve separate 200 fF units in
+       gc_pgacap.
      - the units are drawn as a 3 x 4 array on one centroid inside a dummy ring;
-       ``signoff run signoff/gc_pgacap.toml`` (pga_cap_ratio at gains 2 and 4)
+       ``signoff run signoff/gc_pgacap.toml`` (pga_cap_ratio at gains 8, 4 and 2)
    * - S5
      - A frame started 2 us after PD release gives the column far more than 2 us to wake.
      - serious
