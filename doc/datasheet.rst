@@ -25,8 +25,15 @@ and the PGA amplifies the difference:
 
 The charge sharing halves the signal, but it removes FD's reset noise (the same noise sits on both
 capacitors) and divides the capacitors' own kT/C noise by A squared, which is why the pixel has an
-amplifier at all. C1/C2 is 2 or 4, so the gain from FD to V_OUT is (A/2) G_SF (C1/C2), about 2.5
-at gain 4, with G_SF the follower's gain of about 0.83.
+amplifier at all. C1/C2 is 2, 4 or 8, so the gain from FD to V_OUT is (A/2) G_SF (C1/C2), about
+2.5 at gain 4, with G_SF the follower's gain of about 0.83.
+
+C1 is eight 200 fF units. C2 is one fixed unit and two switched groups of one and two units, so
+it is four, two or one unit at gains 2, 4 and 8, and all twelve units share one centroid. Each
+group joins INN through a low-threshold PMOS switch while it is in, and rests at VREF, the level
+of INN, while it is out, so the first row after a gain change or after power-down moves no charge
+onto it. Gain 8 halves the PGA's share of the FD-referred noise at the cost of half the full well
+that fits the output swing, which suits low light.
 
 The column readout contains the cascoded current sink (gc_sink), the PGA's capacitors and switches
 (gc_pgacap), a two-stage Miller OTA (gc_ota) and the output sample-and-hold (gc_sh). gc_bias is a
@@ -73,9 +80,9 @@ Pins
    * - PD
      - in
      - power-down, active high; also resets the sequencer
-   * - GAIN
+   * - GAIN0, GAIN1
      - in
-     - high for gain 4, low for gain 2; latched at the row start
+     - PGA gain code (see below); latched at the row start
    * - VREF
      - in
      - PGA reference, 1.2 V
@@ -88,6 +95,39 @@ Pins
    * - READY
      - out
      - high 20 clock cycles after PD falls
+   * - SH
+     - out
+     - high while VOUT tracks the PGA output (cycles 13 to 35 of a row); your ADC's input must
+       track VOUT while SH is high and hold when it falls
+
+The gain code is latched on the first rising CLK edge that sees SEL high, so you can change it at
+any time during a row and it takes effect at the next row. After PD, C2 is one unit until the
+first row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - GAIN1
+     - GAIN0
+     - gain
+     - C2
+   * - 0
+     - 0
+     - 2
+     - 800 fF, both groups in
+   * - 0
+     - 1
+     - 4
+     - 400 fF, group A in
+   * - 1
+     - 0
+     - 8
+     - 200 fF, the fixed unit alone
+   * - 1
+     - 1
+     - 8
+     - reserved; reads as gain 8
 
 Operating conditions
 --------------------
@@ -121,8 +161,9 @@ drives every input through 1 kOhm with 2 ns edges.
      - 2 pF
      - about 256 pixels on the line
    * - VOUT load
-     - 1 pF bus behind a 1/0.15 um select switch
-     - your ADC's sampling stage
+     - 0.5 pF, tracking while SH is high
+     - your ADC's sampling capacitor, behind a switch that closes and opens with SH; up to
+       8 pF keeps the main function (see the ADC input below)
    * - photodiode
      - charge source behind an nfet_01v8 transfer gate of 0.42/0.15 um
      - see the photodiode window below
@@ -214,7 +255,7 @@ The chain bench holds FD's lowest level over its frames at 0 mV or more at every
 .. figure:: timing.png
 
    The second frame of the chain bench at tt, gain 4 (``make figures``, extracted leaves). The
-   sequencer's S3, SH, G2 and HOLD are internal nodes.
+   sequencer's S3, GA, GB and HOLD are internal nodes, and SH is a pin.
 
 Results
 -------

@@ -2,7 +2,7 @@
 
 golden-column is a global-shutter pixel readout macro for SKY130, for machine-vision sensors that
 freeze fast motion. It holds one 8T pixel with an in-pixel PMOS amplifier of gain near 1.6, the
-column correlated double sampling (CDS) PGA of gain 2 or 4, the bias that feeds them with a
+column correlated double sampling (CDS) PGA of gain 2, 4 or 8, the bias that feeds them with a
 power-down pin and a defined wake-up, and a small sequencer. Its headline figure is the read noise
 referred to the floating diffusion (FD) at PGA gain 4.
 
@@ -21,15 +21,21 @@ switched-capacitor PGA, whose output is held on C3:
               M2 (gate VSS)      |      |  SEL     2 pF, sink |            |
                                 C_S    C_R                    +--- C2 -----+
                                                               |            |
-                                                         INN [OTA] - OUT --+-- SH -- VOUT
+                                                         INN [OTA] - OUT --+-- SH -- VOUT -- ADC
                                                         VREF                          C3
  gc_bias: beta multiplier, start-up, PD, VBN, VBNC, replica servo -> VRST
- gc_ctrl: CLK, PD, SEL, GAIN -> S3, SH, G2, HOLD, READY
+ gc_ctrl: CLK, PD, SEL, GAIN0, GAIN1 -> S3, SH, GA, GB, HOLD, READY
 ```
 
 The column sink samples its own bias. While a row is idle it tracks VBN, and from the row start
 (the sequencer's HOLD) it holds it on a MIM capacitor, so the bias noise, which every column of an
 array shares, is frozen before the PGA reset and cancels in the CDS.
+
+C2 is one fixed 200 fF unit and two switched groups of one and two units, so the PGA's gain is 8,
+4 or 2, set by the two-bit code on GAIN1 and GAIN0 and latched at each row start. A group that is
+out rests at VREF, the level of INN, so the first row at a new gain reads like a settled one. VOUT
+is C3 with no buffer, so the column ADC's input must track VOUT while the SH pin is high and open
+with it. The benches load VOUT that way with 0.5 pF.
 
 ## Results
 
