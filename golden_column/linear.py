@@ -69,6 +69,21 @@ def linear_range(x, y, start, limit_pct=1.0, step=0.001, first=0.02):
     return best
 
 
+def pixel_gain(x, y, start, step):
+    """Secant of an inverting transfer over a step down from start: the rise of y per volt of fall in x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 3 or len(x) != len(y):
+        raise MeasureError("need three or more points of equal length")
+    if not step > 0:
+        raise MeasureError(f"step {step} is not positive")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if start > x.max() + 1e-9 or start - step < x.min() - 1e-9:
+        raise MeasureError(f"{start:.4f} V down by {step:.4f} V leaves the swept input")
+    return float((np.interp(start - step, x, y) - np.interp(start, x, y)) / step)
+
+
 def read_start(path):
     """The top of the swing, the one number in a file that the bench writes."""
     if not os.path.isfile(path):
@@ -89,6 +104,7 @@ def main(argv=None):
     parser.add_argument("--start-from", help="file holding the top of the swing as one number")
     parser.add_argument("--limit-pct", type=float, default=1.0)
     parser.add_argument("--min-range-mv", type=float, help="also print range_ok against this range")
+    parser.add_argument("--gain-step-mv", type=float, help="also print pixel_gain, the secant over this step down")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -102,12 +118,18 @@ def main(argv=None):
             start = float(np.max(x))
         print(f"linear range from {start:.4f} V, limit {args.limit_pct}%", file=sys.stderr)
         span = linear_range(x, y, start, args.limit_pct)
+        gain = None
+        if args.gain_step_mv is not None:
+            print(f"pixel gain over {args.gain_step_mv} mV down from the start", file=sys.stderr)
+            gain = pixel_gain(x, y, start, args.gain_step_mv / 1000)
     except MeasureError as error:
         print(f"linear: {error}", file=sys.stderr)
         return 1
     print(f"range_mv = {1000 * span:.1f}")
     if args.min_range_mv is not None:
         print(f"range_ok = {int(1000 * span >= args.min_range_mv)}")
+    if gain is not None:
+        print(f"pixel_gain = {gain:.5f}")
     return 0
 
 

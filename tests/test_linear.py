@@ -1,11 +1,14 @@
 """Tests of the transfer-curve linearity measurements."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from golden_column import frames, linear
 from golden_column.linear import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 
 def write_table(path, header, rows):
     lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
@@ -108,6 +111,59 @@ def test_main_fails_on_empty_start_file(tmp_path, monkeypatch):
     (tmp_path / "start.txt").write_text("\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert linear.main(["dc.dat", "--x", "v(fd)", "--y", "v(col)", "--start-from", "start.txt"]) == 1
+
+
+def pixel_gain_args(start="fd_reset.txt"):
+    return ["pixel_dc.dat", "--x", "v(fdd)", "--y", "v(cold)", "--start-from", start,
+            "--min-range-mv", "160", "--gain-step-mv", "100"]
+
+
+def test_pixel_gain_known_answer():
+    # rise of 1.16 u + 2 u^2 over a 100 mV fall: 1.36; 50 mV would give 1.26
+    swing = np.linspace(0, 0.4, 201)
+    fd = 0.72 - swing
+    column = 0.38 + 1.16 * swing + 2 * swing**2
+    assert linear.pixel_gain(fd, column, 0.72, 0.1) == pytest.approx(1.36, abs=1e-9)
+    assert linear.pixel_gain(fd[::-1], column[::-1], 0.72, 0.1) == pytest.approx(1.36, abs=1e-9)
+
+
+def test_pixel_gain_of_rising_transfer_is_negative():
+    x = np.linspace(0.3, 0.8, 251)
+    assert linear.pixel_gain(x, 2 * x, 0.7, 0.1) == pytest.approx(-2)
+
+
+def test_pixel_gain_step_past_sweep_fails():
+    x = np.linspace(0.6, 0.8, 101)
+    with pytest.raises(MeasureError):
+        linear.pixel_gain(x, -x, 0.7, 0.15)
+    with pytest.raises(MeasureError):
+        linear.pixel_gain(x, -x, 0.7, 0)
+
+
+def test_main_prints_pixel_gain(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "pixel_gain_known"))
+    assert linear.main(pixel_gain_args()) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("pixel_gain = ")[1].split()[0])
+    assert value == pytest.approx(1.36, abs=1e-5)
+
+
+def test_main_pixel_gain_fails_on_garbled_table(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "pixel_gain_garbled"))
+    assert linear.main(pixel_gain_args(start="../pixel_gain_known/fd_reset.txt")) == 1
+    assert "pixel_gain" not in capsys.readouterr().out
+
+
+def test_main_pixel_gain_fails_on_garbled_start(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "pixel_gain_known"))
+    assert linear.main(pixel_gain_args(start="../pixel_gain_garbled/fd_reset.txt")) == 1
+    assert "pixel_gain" not in capsys.readouterr().out
+
+
+def test_main_pixel_gain_fails_on_missing_start(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "pixel_gain_known"))
+    assert linear.main(pixel_gain_args(start="none.txt")) == 1
+    assert "pixel_gain" not in capsys.readouterr().out
 
 
 def frame_series(bend, frames_count=13, step=0.025):
