@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := gc_pixel gc_sink gc_ota gc_pgacap gc_sh
 
-.PHONY: all netlist rtl layout layout-plot sim check test plots pixel-dc figures sensor headroom crossings clean
+.PHONY: all netlist rtl layout layout-plot sim check test plots pixel-dc figures sensor headroom self-reset crossings clean
 
 all: netlist rtl
 
@@ -100,6 +100,10 @@ figures: pixel-dc
 # device thresholds for the design notes' headroom table
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/golden_column.toml vt --corner $$corner; done
+
+# self-biased pixel, FD on the amplifier output, for the design notes
+self-reset: netlist layout
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/golden_column.toml self_reset --corner $$corner || exit 1; done
 
 # the crossings of the specification's ranges, once outside CI, for the design notes
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
