@@ -36,6 +36,28 @@ sequencer, runs the row from a 10 MHz clock. The sink holds its bias on a MIM ca
 row start, so the bias noise that reaches it is frozen before the PGA reset and cancels in the
 CDS.
 
+The reset level is global: the servo sets one VRST for the whole array, centred on its replica at
+every corner. The seed paper (A high speed 1000 fps CMOS image sensor with low noise global
+shutter pixels, section 4) traces its 2% pixel-to-pixel fixed-pattern noise to such a level and
+proposes a self-reset level in each pixel. Shorting FD to the amplifier output does not serve at
+every corner: M1 and M2 then sit as two diodes in series across BP, and at ss and -40 C the pixel
+settles at 19 nA with a gain of 1.04. A per-pixel level that works everywhere stores an offset
+instead, on a capacitor charged against the servo's reference and switched between AMP and FD.
+That costs four devices, a capacitor and two array lines in every pixel, and its switch adds
+capacitance to FD, which lowers the conversion gain, so it is not built.
+
+The pixel's gain spread is cut by sizing instead. The kit's threshold mismatch of M2, the
+amplifier's load, sets most of it, and M2's gate is not on FD, so M2 and its eight copies in the
+servo are drawn at 0.525/1.25 um in place of 0.42/1 um, at the same W/L. A longer M2 would cut the
+spread further but bends the amplifier's transfer, and the linearity at 1.6 V and -40 C would fail.
+The spread of the gain from FD to the column (sigma over mean of 50 mismatch samples) was 0.506% at
+tt with the first M2 (``signoff sim signoff/golden_column.toml pixel_dc --corner tt``, extracted
+leaves) and is 0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot now (the same bench at each
+corner), against the seed paper's 2%. Each netlist draws its own 50 samples, which alone moves a
+spread by about 10%. On one fixed set of 40 pixels (a scratch deck, see the design notes) the cut is
+from 0.73 to 0.61% at tt and from 0.73 to 0.57% at ff_hot. The own row's 0.5% is still missed (see
+the open items).
+
 Pins
 ----
 
@@ -323,6 +345,11 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - 233 mV
      - ff_hot, 1.6 V
      - extracted leaves
+   * - own row: pixel gain spread, sigma over mean of 50 samples
+     - at most 0.5%
+     - 0.552%, missed
+     - tt
+     - extracted leaves (``signoff sim pixel_dc``)
    * - own row: lowest FD level over the frames
      - at least 0 mV
      - 335 mV
@@ -601,6 +628,7 @@ Open items
 ----------
 
 Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
-250 mV) and gate nothing. gc_bias is not drawn, so the reference start-up and every figure that
+250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at every corner (0.510 to
+0.552%), and its 0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every figure that
 includes the bias use its schematic. The row noise of a shared bias is not limited by the
 specification and stays at about a third of the column noise.

@@ -267,6 +267,84 @@ The read noise at FD is the row that took most work. Each attempt below ran ``tb
    the specification's 400 uV, at every corner and crossing (see the crossings below). The stretch
    figure of 300 uV is still missed; the PGA reset term, about 225 uV, is the largest left.
 
+Pixel gain spread
+~~~~~~~~~~~~~~~~~
+
+The pixel_dc bench prints the pixel's gain from FD to the column, A times G_SF, as pixel_gain: the
+DC secant from the post-reset level down by 100 mV. The own row pixel_gain_spread holds its sigma
+over mean across 50 mismatch samples to 0.005 (0.5%) at every corner, and a stretch row to 0.3%.
+signoff reports sigma over mean as a plain ratio, so the limits are written as 0.005 and 0.003.
+Every sample draws the bias as well as the pixel, so the figure also carries the spread of the
+reset level, which an array shares.
+
+The kit models mismatch as a threshold shift alone (10.9 mV um for pfet_01v8_lvt, 5.9 mV um for
+pfet_01v8). A threshold shift still moves A, because the kit's mobility degradation depends on the
+threshold, so it acts as a beta mismatch. A gate-voltage offset of the same size moves A by less
+than 0.01%. A scratch deck with 40 pixels on one bias (schematic, not kept) regressed each pixel's
+gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.16% on M1 at tt,
+0.48% and 0.25% at ss_cold, and 0.72% and 0.16% at ff_hot, with the follower under 0.03%. M2
+(0.42/1) is the one to grow, since its gate is not on FD.
+
+1. First design: 0.506% at tt (signoff sim pixel_dc, tt, 50 samples, extracted leaves), a miss.
+   The scratch deck's 40 pixels gave 0.73%, 0.52% and 0.73% at tt, ss_cold and ff_hot.
+2. M2 and the eight copies of it in gc_bias (the four V_AMP0 references and the four replica
+   loads) at 0.84/2 and at 1.26/3, four and nine times the area: 0.42% and 0.28% at tt in the
+   scratch deck, but the 1% range at ss_cold fell from 227 to 163 mV (scratch deck, nominal). A
+   long M2 follows the square law more closely than M1 at L = 1, whose transconductance is cut by
+   mobility degradation at its larger overdrive, so A fell by 13% over 200 mV against 5% before.
+   The linearity row would fail. A lower reset current (MAMPP at W = 8 in place of 20) raised the
+   reset level by 46 mV and brought the nominal range of the 1.26/3 device back to 211 mV, but then the top of the
+   swing sat at the edge of weak inversion, and the smallest range of the 40 pixels was 71 mV.
+   Reverted. The range at ss_cold falls steeply with M2's length: 201, 187 and 173 mV at L = 1.2,
+   1.31 and 1.5.
+3. M2 and its copies at 0.525/1.25, 1.56 times the area, inside the kit's bin of L = 1 to 1.5:
+   0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot (signoff sim pixel_dc,
+   50 samples at each corner, extracted leaves), a miss by 2 to 10%. The linearity yield stays at
+   50 of 50 with a smallest range of 169 mV, and the nominal 1% range fell from 237 to 195 mV at
+   ss_cold and from 233 to 207 mV at ff, 105 C and 1.6 V (the same runs, without mismatch). The same 40 pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to
+   0.57% at ff_hot, and from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature
+   of the longer M2. A rose from 1.56 to 1.63 at tt, and the reset level moved by less than 1 mV
+   (VRST 757, 443 and 1089 mV at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws
+   a new set of samples whenever a netlist changes (the first design's gains and these correlate
+   at -0.2), and the spread of 50 samples is itself uncertain by about 10%, so a cut of 16% in the
+   true spread does not show reliably in the row.
+
+The best figure on record is that of the third attempt, 0.51 to 0.55% in the bench and 0.54 to
+0.61% over the scratch deck's 40 pixels. M2's threshold mismatch still sets most of it at tt and
+ff_hot, and M2 cannot grow further, because a longer M2 no longer tracks M1's law and the
+linearity at ss_cold fails. M1's share, 0.16 to 0.25%, sits on FD and would cost conversion gain.
+The row pixel_gain_spread stays open in signoff/pending, and 0.3% is out of reach with this
+amplifier: it needs M2 at about nine times its first area, and at ss_cold that leaves a reset
+level window of about 10 mV between the range's collapse into weak inversion and its loss of
+linearity, against a reset-level spread of 9 mV from the bias.
+
+The per-pixel self-reset level of the seed paper's section 4 was checked with the self-reset bench
+(``tb/self_reset.spice``, ``make self-reset``): the pixel with FD tied to AMP and BP on VDD, and a
+second copy driven at the level found for its small-signal gain. No row judges it.
+
+.. list-table:: Self-biased pixel, FD on AMP (make self-reset, extracted pixel)
+   :header-rows: 1
+
+   * - corner
+     - current
+     - FD level
+     - small-signal A
+   * - tt
+     - 938 nA
+     - 708 mV
+     - 1.63
+   * - ss_cold
+     - 19.0 nA
+     - 604 mV
+     - 1.04
+   * - ff_hot
+     - 3.88 uA
+     - 841 mV
+     - 1.53
+
+At ss_cold the two diodes in series leave M1 and M2 in weak inversion at 19 nA, and A falls to
+1.04, so the short is no reset level at every corner and the reset level stays global.
+
 Column
 ~~~~~~
 
