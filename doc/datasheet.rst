@@ -627,8 +627,8 @@ build/gds.
 Open items
 ----------
 
-Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
-250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at every corner (0.510 to
-0.552%), and its 0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every figure that
-includes the bias use its schematic. The row noise of a shared bias is not limited by the
-specification and stays at about a third of the column noise.
+Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against 250
+mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at every corner (0.510 to
+0.552%), and its 0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every
+figure that includes the bias use its schematic. The row noise of a shared bias is not limited by
+the specification and stays at about a third of the column noise.

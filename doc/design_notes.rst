@@ -285,29 +285,30 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
 0.48% and 0.25% at ss_cold, and 0.72% and 0.16% at ff_hot, with the follower under 0.03%. M2
 (0.42/1) is the one to grow, since its gate is not on FD.
 
-1. First design: 0.506% at tt (signoff sim pixel_dc, tt, 50 samples, extracted leaves), a miss.
-   The scratch deck's 40 pixels gave 0.73%, 0.52% and 0.73% at tt, ss_cold and ff_hot.
-2. M2 and the eight copies of it in gc_bias (the four V_AMP0 references and the four replica
-   loads) at 0.84/2 and at 1.26/3, four and nine times the area: 0.42% and 0.28% at tt in the
-   scratch deck, but the 1% range at ss_cold fell from 227 to 163 mV (scratch deck, nominal). A
-   long M2 follows the square law more closely than M1 at L = 1, whose transconductance is cut by
-   mobility degradation at its larger overdrive, so A fell by 13% over 200 mV against 5% before.
-   The linearity row would fail. A lower reset current (MAMPP at W = 8 in place of 20) raised the
-   reset level by 46 mV and brought the nominal range of the 1.26/3 device back to 211 mV, but then the top of the
-   swing sat at the edge of weak inversion, and the smallest range of the 40 pixels was 71 mV.
-   Reverted. The range at ss_cold falls steeply with M2's length: 201, 187 and 173 mV at L = 1.2,
-   1.31 and 1.5.
+1. First design: 0.506% at tt (signoff sim pixel_dc, tt, 50 samples, extracted leaves), a miss. The
+   scratch deck's 40 pixels gave 0.73%, 0.52% and 0.73% at tt, ss_cold and ff_hot.
+2. M2 and the eight copies of it in gc_bias (the four V_AMP0 references and the four replica loads)
+   at 0.84/2 and at 1.26/3, four and nine times the area: 0.42% and 0.28% at tt in the scratch deck,
+   but the 1% range at ss_cold fell from 227 to 163 mV (scratch deck, nominal). A long M2 follows
+   the square law more closely than M1 at L = 1, whose transconductance is cut by mobility
+   degradation at its larger overdrive, so A fell by 13% over 200 mV against 5% before. The
+   linearity row would fail. A lower reset current (MAMPP at W = 8 in place of 20) raised the reset
+   level by 46 mV and brought the nominal range of the 1.26/3 device back to 211 mV, but then the
+   top of the swing sat at the edge of weak inversion, and the smallest range of the 40 pixels was
+   71 mV. Reverted. The range at ss_cold falls steeply with M2's length: 201, 187 and 173 mV at
+   lengths of 1.2, 1.31 and 1.5 um.
 3. M2 and its copies at 0.525/1.25, 1.56 times the area, inside the kit's bin of L = 1 to 1.5:
-   0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot (signoff sim pixel_dc,
-   50 samples at each corner, extracted leaves), a miss by 2 to 10%. The linearity yield stays at
-   50 of 50 with a smallest range of 169 mV, and the nominal 1% range fell from 237 to 195 mV at
-   ss_cold and from 233 to 207 mV at ff, 105 C and 1.6 V (the same runs, without mismatch). The same 40 pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to
-   0.57% at ff_hot, and from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature
-   of the longer M2. A rose from 1.56 to 1.63 at tt, and the reset level moved by less than 1 mV
-   (VRST 757, 443 and 1089 mV at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws
-   a new set of samples whenever a netlist changes (the first design's gains and these correlate
-   at -0.2), and the spread of 50 samples is itself uncertain by about 10%, so a cut of 16% in the
-   true spread does not show reliably in the row.
+   0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot (signoff sim pixel_dc, 50 samples at each
+   corner, extracted leaves), a miss by 2 to 10%. The linearity yield stays at 50 of 50 with a
+   smallest range of 169 mV, and the nominal 1% range is now 195 mV at ss_cold and 207 mV at ff,
+   105 C and 1.6 V (the same runs, without mismatch), against 237 and 233 mV before. The same 40
+   pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to 0.57% at ff_hot, and
+   from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature of the longer M2. A rose
+   from 1.56 to 1.63 at tt, and the reset level moved by less than 1 mV (VRST 757, 443 and 1089 mV
+   at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws a new set of samples whenever
+   a netlist changes (the first design's gains and these correlate at -0.2), and the spread of 50
+   samples is itself uncertain by about 10%, so a cut of 16% in the true spread does not show
+   reliably in the row.
 
 The best figure on record is that of the third attempt, 0.51 to 0.55% in the bench and 0.54 to
 0.61% over the scratch deck's 40 pixels. M2's threshold mismatch still sets most of it at tt and
