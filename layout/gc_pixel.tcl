@@ -99,7 +99,7 @@ dev MSEL nfet_03v3_nvt 3.6 4.705 0 w 2 l 0.5 guard 0 topc 0 botc 1
 dev MS1 pfet_01v8_lvt 7.2 9.78 0 w 0.42 l 0.35 guard 0 topc 1 botc 0
 dev MS1D pfet_01v8_lvt 7.2 5.68 v w 0.42 l 0.35 guard 0 topc 1 botc 0
 dev MS2 pfet_01v8_lvt 5.82 7.73 270 w 0.42 l 0.35 guard 0 topc 1 botc 0
-dev M2 pfet_01v8_lvt 13.2 6.32 0 w 0.525 l 1.25 guard 0 topc 0 botc 1
+dev M2 pfet_01v8_lvt 13.2 6.32 0 w 0.42 l 1 guard 0 topc 0 botc 1
 
 # Place the amplifier device and the reset switch under the FD pad, above
 # RST and VRST. FD floats between the two samples, so S1_N and S2_N stay
@@ -110,7 +110,7 @@ dev MRST nfet_01v8_lvt 11.0 13.52 270 w 0.42 l 0.15 guard 0 topc 0 botc 1
 # Draw the wells and their taps
 rect nwell 5.2 4.9 10.45 10.4
 rect nwell 8.33 10.4 10.27 12.11
-rect nwell 12.105 5.735 14.295 7.9
+rect nwell 12.23 5.79 14.17 7.9
 tap nsubdiff nsc 9.3 5.33
 tap nsubdiff nsc 13.2 7.45
 tap mvpsubdiff mvpsc 2.0 7.73
@@ -160,12 +160,12 @@ via1 9.3 5.33
 rect m1 7.405 5.65 7.635 9.81
 rect m1 7.405 9.45 8.77 9.75
 rect m1 8.54 9.45 8.77 12.42
-rect m1 7.405 6.35 12.545 6.65
-rect m1 12.315 6.235 12.545 7.6
-rect m1 12.315 7.3 13.35 7.6
-rect m1 12.595 5.8 14.125 6.03
-rect m1 13.855 1.9 14.125 6.765
-via1 13.99 2.1
+rect m1 7.405 6.35 12.67 6.65
+rect m1 12.44 6.29 12.67 7.6
+rect m1 12.44 7.3 13.35 7.6
+rect m1 12.72 5.855 14.0 6.085
+rect m1 13.73 1.9 14.0 6.71
+via1 13.85 2.1
 
 # Drop BP to its line in the row gap. BP falls after the signal sample,
 # and only there does its line touch both hold nodes alike.

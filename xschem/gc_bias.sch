@@ -156,25 +156,25 @@ C {lab_pin.sym} 1780 560 0 0 {name=l89 lab=pmos_gate}
 C {lab_pin.sym} 1820 530 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 1820 560 0 1 {name=l91 lab=VDD}
 T {W sets I_AMP0, 4 x 0.5 uA at tt: the RST kick adds the rest} 1990 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MAMPREF W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MAMPREF W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 730 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 1780 700 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1820 670 0 1 {name=l94 lab=vamp0}
 C {lab_pin.sym} 1820 700 0 1 {name=l95 lab=vamp0}
 T {copies of M2, four averaged: source gives V_AMP0} 1990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3133 -2300 0 0 {name=MAMPREFB W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3133 -2300 0 0 {name=MAMPREFB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 3193 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3153 -2270 0 1 {name=lr25 lab=VSS}
 C {lab_pin.sym} 3113 -2300 0 0 {name=lr26 lab=VSS}
 C {lab_pin.sym} 3153 -2330 0 1 {name=lr27 lab=vamp0}
 C {lab_pin.sym} 3153 -2300 0 1 {name=lr28 lab=vamp0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4466 -2300 0 0 {name=MAMPREFC W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4466 -2300 0 0 {name=MAMPREFC W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 4526 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4486 -2270 0 1 {name=lr29 lab=VSS}
 C {lab_pin.sym} 4446 -2300 0 0 {name=lr30 lab=VSS}
 C {lab_pin.sym} 4486 -2330 0 1 {name=lr31 lab=vamp0}
 C {lab_pin.sym} 4486 -2300 0 1 {name=lr32 lab=vamp0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5799 -2300 0 0 {name=MAMPREFD W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5799 -2300 0 0 {name=MAMPREFD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 5859 -2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5819 -2270 0 1 {name=lr33 lab=VSS}
 C {lab_pin.sym} 5779 -2300 0 0 {name=lr34 lab=VSS}
@@ -209,25 +209,25 @@ C {lab_pin.sym} 6419 -2970 0 1 {name=lr9 lab=REP}
 C {lab_pin.sym} 6379 -3000 0 0 {name=lr10 lab=VRST}
 C {lab_pin.sym} 6419 -3030 0 1 {name=lr11 lab=VDD}
 C {lab_pin.sym} 6419 -3000 0 1 {name=lr12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 140 0 0 {name=MREP2 W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 140 0 0 {name=MREP2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l102 lab=replica_drain}
 C {lab_pin.sym} 2380 140 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 2420 110 0 1 {name=l104 lab=REP}
 C {lab_pin.sym} 2420 140 0 1 {name=l105 lab=REP}
 T {copy of M2, four averaged for matching} 2590 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3733 -2860 0 0 {name=MREP2B W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3733 -2860 0 0 {name=MREP2B W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 3793 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3753 -2830 0 1 {name=lr13 lab=replica_drain}
 C {lab_pin.sym} 3713 -2860 0 0 {name=lr14 lab=VSS}
 C {lab_pin.sym} 3753 -2890 0 1 {name=lr15 lab=REP}
 C {lab_pin.sym} 3753 -2860 0 1 {name=lr16 lab=REP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5066 -2860 0 0 {name=MREP2C W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5066 -2860 0 0 {name=MREP2C W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 5126 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5086 -2830 0 1 {name=lr17 lab=replica_drain}
 C {lab_pin.sym} 5046 -2860 0 0 {name=lr18 lab=VSS}
 C {lab_pin.sym} 5086 -2890 0 1 {name=lr19 lab=REP}
 C {lab_pin.sym} 5086 -2860 0 1 {name=lr20 lab=REP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6399 -2860 0 0 {name=MREP2D W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6399 -2860 0 0 {name=MREP2D W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M2, one of four averaged for matching} 6459 -2880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6419 -2830 0 1 {name=lr21 lab=replica_drain}
 C {lab_pin.sym} 6379 -2860 0 0 {name=lr22 lab=VSS}

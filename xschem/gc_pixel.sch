@@ -27,12 +27,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=FD}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=BP}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {input device; 1 um length for matching and flat gain} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M2 W=0.525 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=AMP}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=AMP}
-T {load in own well; W/L of 0.42 sets A near 1.6, 1.25 um long for less gain spread in the L = 1 to 1.5 bin} 60 390 0 0 0.2 0.2 {}
+T {load in own well; W/L ratio 2.4 sets A near 1.6} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l13 lab=CS}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=S1_N}
