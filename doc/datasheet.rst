@@ -46,17 +46,16 @@ instead, on a capacitor charged against the servo's reference and switched betwe
 That costs four devices, a capacitor and two array lines in every pixel, and its switch adds
 capacitance to FD, which lowers the conversion gain, so it is not built.
 
-The pixel's gain spread is cut by sizing instead. The kit's threshold mismatch of M2, the
-amplifier's load, sets most of it, and M2's gate is not on FD, so M2 and its eight copies in the
-servo are drawn at 0.525/1.25 um in place of 0.42/1 um, at the same W/L. A longer M2 would cut the
-spread further but bends the amplifier's transfer, and the linearity at 1.6 V and -40 C would fail.
-The spread of the gain from FD to the column (sigma over mean of 50 mismatch samples) was 0.506% at
-tt with the first M2 (``signoff sim signoff/golden_column.toml pixel_dc --corner tt``, extracted
-leaves) and is 0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot now (the same bench at each
-corner), against the seed paper's 2%. Each netlist draws its own 50 samples, which alone moves a
-spread by about 10%. On one fixed set of 40 pixels (a scratch deck, see the design notes) the cut is
-from 0.73 to 0.61% at tt and from 0.73 to 0.57% at ff_hot. The own row's 0.5% is still missed (see
-the open items).
+The pixel's gain spread was then to be cut by sizing. The kit's threshold mismatch of M2, the
+amplifier's load, sets most of it, and M2's gate is not on FD. With M2 and its eight copies in the
+servo at 0.42/1 um, as built, the spread of the gain from FD to the column (sigma over mean of 50
+mismatch samples) is 0.506% at tt (``signoff sim signoff/golden_column.toml pixel_dc --corner tt``,
+extracted leaves), against the seed paper's 2%. With M2 and its copies at 0.525/1.25 um, the same
+W/L, the same bench gave 0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot. Each netlist draws its
+own 50 samples, which alone moves a spread by about 10%, and on one fixed set of 40 pixels (a
+scratch deck, see the design notes) the longer M2 cut the spread from 0.73 to 0.61% at tt. But a
+longer M2 bends the amplifier's transfer, and the linearity at 1.6 V and -40 C read 1.035% against
+its 1% limit, so M2 stays at 0.42/1 um. The own row's 0.5% is missed (see the open items).
 
 Pins
 ----
@@ -347,7 +346,7 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - own row: pixel gain spread, sigma over mean of 50 samples
      - at most 0.5%
-     - 0.552%, missed
+     - 0.506%, missed
      - tt
      - extracted leaves (``signoff sim pixel_dc``)
    * - own row: lowest FD level over the frames
@@ -627,8 +626,8 @@ build/gds.
 Open items
 ----------
 
-Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against 250
-mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at every corner (0.510 to
-0.552%), and its 0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every
-figure that includes the bias use its schematic. The row noise of a shared bias is not limited by
-the specification and stays at about a third of the column noise.
+Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
+250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at tt (0.506%), and its
+0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every figure that
+includes the bias use its schematic. The row noise of a shared bias is not limited by the
+specification and stays at about a third of the column noise.

@@ -299,8 +299,8 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
    lengths of 1.2, 1.31 and 1.5 um.
 3. M2 and its copies at 0.525/1.25, 1.56 times the area, inside the kit's bin of L = 1 to 1.5:
    0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot (signoff sim pixel_dc, 50 samples at each
-   corner, extracted leaves), a miss by 2 to 10%. The linearity yield stays at 50 of 50 with a
-   smallest range of 169 mV, and the nominal 1% range is now 195 mV at ss_cold and 207 mV at ff,
+   corner, extracted leaves), still a miss by 2 to 10%. The linearity yield stayed at 50 of 50 with
+   a smallest range of 169 mV, and the nominal 1% range was 195 mV at ss_cold and 207 mV at ff,
    105 C and 1.6 V (the same runs, without mismatch), against 237 and 233 mV before. The same 40
    pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to 0.57% at ff_hot, and
    from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature of the longer M2. A rose
@@ -308,16 +308,23 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
    at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws a new set of samples whenever
    a netlist changes (the first design's gains and these correlate at -0.2), and the spread of 50
    samples is itself uncertain by about 10%, so a cut of 16% in the true spread does not show
-   reliably in the row.
+   reliably in the row. C_FD stayed at 7.14 fF at tt (signoff sim signoff/gc_core.toml sensor,
+   0.87 fC over 121.8 mV). But the linearity row read 1.035% at ss_cold with a range of 199.3 mV
+   (signoff sim linearity, ss_cold, extracted leaves), a miss of a locked row, while main_function
+   (1.39% at ss_cold, gain 4), fd_above_vss (335 mV), fd_dark_shift (1.12 mV at tt), read_noise
+   (302.8 uV at ff_hot, 105 C), wake_up (0.49 mV at ss_cold) and hold_droop (69.8 uV at ss_cold)
+   stayed met (signoff sim of each bench, extracted leaves). Reverted: M2 and its copies are 0.42/1
+   again.
 
-The best figure on record is that of the third attempt, 0.51 to 0.55% in the bench and 0.54 to
-0.61% over the scratch deck's 40 pixels. M2's threshold mismatch still sets most of it at tt and
-ff_hot, and M2 cannot grow further, because a longer M2 no longer tracks M1's law and the
-linearity at ss_cold fails. M1's share, 0.16 to 0.25%, sits on FD and would cost conversion gain.
-The row pixel_gain_spread stays open in signoff/pending, and 0.3% is out of reach with this
-amplifier: it needs M2 at about nine times its first area, and at ss_cold that leaves a reset
-level window of about 10 mV between the range's collapse into weak inversion and its loss of
-linearity, against a reset-level spread of 9 mV from the bias.
+The best figure on record is therefore the first design's, 0.506% at tt (signoff sim pixel_dc, 50
+samples, extracted leaves), and about 0.73% at tt over the scratch deck's 40 pixels. M2's threshold
+mismatch sets most of it at tt and ff_hot, and M2 cannot grow at the same W/L, because a longer M2
+no longer tracks M1's law and the linearity at ss_cold fails, even at a quarter more length. M1's
+share, 0.16 to 0.25%, sits on FD and would cost conversion gain. The row pixel_gain_spread stays
+open in signoff/pending, and 0.3% is out of reach with this amplifier: it needs M2 at about nine
+times its first area, and at ss_cold that leaves a window of about 10 mV for the reset level between
+the range's collapse into weak inversion and its loss of linearity, against a reset-level spread of
+9 mV from the bias.
 
 The per-pixel self-reset level of the seed paper's section 4 was checked with the self-reset bench
 (``tb/self_reset.spice``, ``make self-reset``): the pixel with FD tied to AMP and BP on VDD, and a
@@ -331,20 +338,20 @@ second copy driven at the level found for its small-signal gain. No row judges i
      - FD level
      - small-signal A
    * - tt
-     - 938 nA
-     - 708 mV
-     - 1.63
+     - 952 nA
+     - 707 mV
+     - 1.56
    * - ss_cold
-     - 19.0 nA
-     - 604 mV
-     - 1.04
+     - 15.0 nA
+     - 615 mV
+     - 1.01
    * - ff_hot
-     - 3.88 uA
-     - 841 mV
-     - 1.53
+     - 4.09 uA
+     - 830 mV
+     - 1.48
 
-At ss_cold the two diodes in series leave M1 and M2 in weak inversion at 19 nA, and A falls to
-1.04, so the short is no reset level at every corner and the reset level stays global.
+At ss_cold the two diodes in series leave M1 and M2 in weak inversion at 15 nA, and A falls to
+1.01, so the short is no reset level at every corner and the reset level stays global.
 
 Column
 ~~~~~~
