@@ -49,13 +49,14 @@ capacitance to FD, which lowers the conversion gain, so it is not built.
 The pixel's gain spread was then to be cut by sizing. The kit's threshold mismatch of M2, the
 amplifier's load, sets most of it, and M2's gate is not on FD. With M2 and its eight copies in the
 servo at 0.42/1 um, as built, the spread of the gain from FD to the column (sigma over mean of 50
-mismatch samples) is 0.506% at tt (``signoff sim signoff/golden_column.toml pixel_dc --corner tt``,
-extracted leaves), against the seed paper's 2%. With M2 and its copies at 0.525/1.25 um, the same
-W/L, the same bench gave 0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot. Each netlist draws its
-own 50 samples, which alone moves a spread by about 10%, and on one fixed set of 40 pixels (a
-scratch deck, see the design notes) the longer M2 cut the spread from 0.73 to 0.61% at tt. But a
-longer M2 bends the amplifier's transfer, and the linearity at 1.6 V and -40 C read 1.035% against
-its 1% limit, so M2 stays at 0.42/1 um. The own row's 0.5% is missed (see the open items).
+mismatch samples) is 0.506% at tt, 0.421% at ss_cold and 0.516% at ff_hot (``signoff sim
+signoff/golden_column.toml pixel_dc`` at each corner, extracted leaves), against the seed paper's
+2%. With M2 and its copies at 0.525/1.25 um, the same W/L, the same bench gave 0.552, 0.510 and
+0.513% at tt, ss_cold and ff_hot. Each netlist draws its own 50 samples, which alone moves a spread
+by about 10%, and on one fixed set of 40 pixels (a scratch deck, see the design notes) the longer M2
+cut the spread from 0.73 to 0.61% at tt. But a longer M2 bends the amplifier's transfer, and the
+linearity at 1.6 V and -40 C read 1.035% against its 1% limit, so M2 stays at 0.42/1 um. The own
+row's 0.5% is missed (see the open items).
 
 Pins
 ----
@@ -346,8 +347,8 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - own row: pixel gain spread, sigma over mean of 50 samples
      - at most 0.5%
-     - 0.506%, missed
-     - tt
+     - 0.516%, missed
+     - ff_hot
      - extracted leaves (``signoff sim pixel_dc``)
    * - own row: lowest FD level over the frames
      - at least 0 mV
@@ -627,7 +628,7 @@ Open items
 ----------
 
 Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
-250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at tt (0.506%), and its
-0.3% stretch row with it. gc_bias is not drawn, so the reference start-up and every figure that
-includes the bias use its schematic. The row noise of a shared bias is not limited by the
-specification and stays at about a third of the column noise.
+250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at tt and ff_hot (0.506
+and 0.516%), and its 0.3% stretch row at every corner. gc_bias is not drawn, so the reference
+start-up and every figure that includes the bias use its schematic. The row noise of a shared bias
+is not limited by the specification and stays at about a third of the column noise.

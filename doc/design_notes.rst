@@ -285,8 +285,9 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
 0.48% and 0.25% at ss_cold, and 0.72% and 0.16% at ff_hot, with the follower under 0.03%. M2
 (0.42/1) is the one to grow, since its gate is not on FD.
 
-1. First design: 0.506% at tt (signoff sim pixel_dc, tt, 50 samples, extracted leaves), a miss. The
-   scratch deck's 40 pixels gave 0.73%, 0.52% and 0.73% at tt, ss_cold and ff_hot.
+1. First design: 0.506, 0.421 and 0.516% at tt, ss_cold and ff_hot (signoff sim pixel_dc, 50 samples
+   at each corner, extracted leaves), a miss at tt and ff_hot. The scratch deck's 40 pixels gave
+   0.73%, 0.52% and 0.73% at tt, ss_cold and ff_hot.
 2. M2 and the eight copies of it in gc_bias (the four V_AMP0 references and the four replica loads)
    at 0.84/2 and at 1.26/3, four and nine times the area: 0.42% and 0.28% at tt in the scratch deck,
    but the 1% range at ss_cold fell from 227 to 163 mV (scratch deck, nominal). A long M2 follows
@@ -301,30 +302,30 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
    0.552, 0.510 and 0.513% at tt, ss_cold and ff_hot (signoff sim pixel_dc, 50 samples at each
    corner, extracted leaves), still a miss by 2 to 10%. The linearity yield stayed at 50 of 50 with
    a smallest range of 169 mV, and the nominal 1% range was 195 mV at ss_cold and 207 mV at ff,
-   105 C and 1.6 V (the same runs, without mismatch), against 237 and 233 mV before. The same 40
-   pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to 0.57% at ff_hot, and
-   from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature of the longer M2. A rose
-   from 1.56 to 1.63 at tt, and the reset level moved by less than 1 mV (VRST 757, 443 and 1089 mV
-   at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws a new set of samples whenever
-   a netlist changes (the first design's gains and these correlate at -0.2), and the spread of 50
-   samples is itself uncertain by about 10%, so a cut of 16% in the true spread does not show
-   reliably in the row. C_FD stayed at 7.14 fF at tt (signoff sim signoff/gc_core.toml sensor,
-   0.87 fC over 121.8 mV). But the linearity row read 1.035% at ss_cold with a range of 199.3 mV
-   (signoff sim linearity, ss_cold, extracted leaves), a miss of a locked row, while main_function
-   (1.39% at ss_cold, gain 4), fd_above_vss (335 mV), fd_dark_shift (1.12 mV at tt), read_noise
-   (302.8 uV at ff_hot, 105 C), wake_up (0.49 mV at ss_cold) and hold_droop (69.8 uV at ss_cold)
-   stayed met (signoff sim of each bench, extracted leaves). Reverted: M2 and its copies are 0.42/1
-   again.
+   105 C and 1.6 V (the same runs, without mismatch), against 233 mV at both with the first M2. The
+   same 40 pixels in the scratch deck went from 0.73 to 0.61% at tt and from 0.73 to 0.57% at
+   ff_hot, and from 0.52 to 0.54% at ss_cold, where M1's share grows with the curvature of the
+   longer M2. A rose from 1.56 to 1.63 at tt, and the reset level moved by less than 1 mV (VRST 757,
+   443 and 1089 mV at tt, ss_cold and ff_hot, scratch deck, nominal). The bench draws a new set of
+   samples whenever a netlist changes (the first design's gains and these correlate at -0.2), and
+   the spread of 50 samples is itself uncertain by about 10%, so a cut of 16% in the true spread
+   does not show reliably in the row. C_FD stayed at 7.14 fF at tt (signoff sim signoff/gc_core.toml
+   sensor, 0.87 fC over 121.8 mV). But the linearity row read 1.035% at ss_cold with a range of
+   199.3 mV (signoff sim linearity, ss_cold, extracted leaves), a miss of a locked row, while
+   main_function (1.39% at ss_cold, gain 4), fd_above_vss (335 mV), fd_dark_shift (1.12 mV at tt),
+   read_noise (302.8 uV at ff_hot, 105 C), wake_up (0.49 mV at ss_cold) and hold_droop (69.8 uV at
+   ss_cold) stayed met (signoff sim of each bench, extracted leaves). Reverted: M2 and its copies
+   are 0.42/1 again.
 
-The best figure on record is therefore the first design's, 0.506% at tt (signoff sim pixel_dc, 50
-samples, extracted leaves), and about 0.73% at tt over the scratch deck's 40 pixels. M2's threshold
-mismatch sets most of it at tt and ff_hot, and M2 cannot grow at the same W/L, because a longer M2
-no longer tracks M1's law and the linearity at ss_cold fails, even at a quarter more length. M1's
-share, 0.16 to 0.25%, sits on FD and would cost conversion gain. The row pixel_gain_spread stays
-open in signoff/pending, and 0.3% is out of reach with this amplifier: it needs M2 at about nine
-times its first area, and at ss_cold that leaves a window of about 10 mV for the reset level between
-the range's collapse into weak inversion and its loss of linearity, against a reset-level spread of
-9 mV from the bias.
+The best figure on record is therefore the first design's, 0.506, 0.421 and 0.516% at tt, ss_cold
+and ff_hot (signoff sim pixel_dc, 50 samples at each corner, extracted leaves), and about 0.73% at
+tt over the scratch deck's 40 pixels. M2's threshold mismatch sets most of it at tt and ff_hot, and
+M2 cannot grow at the same W/L, because a longer M2 no longer tracks M1's law and the linearity at
+ss_cold fails, even at a quarter more length. M1's share, 0.16 to 0.25%, sits on FD and would cost
+conversion gain. The row pixel_gain_spread stays open in signoff/pending, and 0.3% is out of reach
+with this amplifier: it needs M2 at about nine times its first area, and at ss_cold that leaves a
+window of about 10 mV for the reset level between the range's collapse into weak inversion and its
+loss of linearity, against a reset-level spread of 9 mV from the bias.
 
 The per-pixel self-reset level of the seed paper's section 4 was checked with the self-reset bench
 (``tb/self_reset.spice``, ``make self-reset``): the pixel with FD tied to AMP and BP on VDD, and a

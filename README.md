@@ -60,10 +60,10 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 | own row: lowest FD level over the frames | at least 0 mV | 335 mV | ss_cold | extracted leaves |
 | own row: FD's move between a dark frame's samples | at most 5 mV | 1.1 mV | tt | extracted leaves |
 | own row: error of a 1 ms hold, referred to FD | at most 400 uV | 69.9 uV | ss_cold | extracted leaves |
-| own row: pixel gain spread over 50 samples, sigma/mean | at most 0.5% | 0.506%, missed | tt | extracted leaves, signoff sim pixel_dc |
+| own row: pixel gain spread over 50 samples, sigma/mean | at most 0.5% | 0.516%, missed | ff_hot | extracted leaves, signoff sim pixel_dc |
 | stretch: read noise | at most 300 uV | 314.7 uV, missed | ff_hot | extracted leaves |
 | stretch: linear range | at least 250 mV | 234.4 mV, missed | ss_cold | extracted leaves |
-| stretch: pixel gain spread | at most 0.3% | 0.506%, missed | tt | extracted leaves, signoff sim pixel_dc |
+| stretch: pixel gain spread | at most 0.3% | 0.516%, missed | ff_hot | extracted leaves, signoff sim pixel_dc |
 
 Each drawn cell also passes its own configuration in signoff/ (DRC, LVS, extraction and one row
 on that cell alone). The datasheet (doc/datasheet.rst) is the user guide: the pins, the operating
