@@ -43,6 +43,28 @@ sequencer, runs the row from a 10 MHz clock. The sink holds its bias on a MIM ca
 row start, so the bias noise that reaches it is frozen before the PGA reset and cancels in the
 CDS.
 
+The reset level is global: the servo sets one VRST for the whole array, centred on its replica at
+every corner. The seed paper (A high speed 1000 fps CMOS image sensor with low noise global
+shutter pixels, section 4) traces its 2% pixel-to-pixel fixed-pattern noise to such a level and
+proposes a self-reset level in each pixel. Shorting FD to the amplifier output does not serve at
+every corner: M1 and M2 then sit as two diodes in series across BP, and at ss and -40 C the pixel
+settles at 19 nA with a gain of 1.04. A per-pixel level that works everywhere stores an offset
+instead, on a capacitor charged against the servo's reference and switched between AMP and FD.
+That costs four devices, a capacitor and two array lines in every pixel, and its switch adds
+capacitance to FD, which lowers the conversion gain, so it is not built.
+
+The pixel's gain spread was then to be cut by sizing. The kit's threshold mismatch of M2, the
+amplifier's load, sets most of it, and M2's gate is not on FD. With M2 and its eight copies in the
+servo at 0.42/1 um, as built, the spread of the gain from FD to the column (sigma over mean of 50
+mismatch samples) is 0.506% at tt, 0.421% at ss_cold and 0.516% at ff_hot (``signoff sim
+signoff/golden_column.toml pixel_dc`` at each corner, extracted leaves), against the seed paper's
+2%. With M2 and its copies at 0.525/1.25 um, the same W/L, the same bench gave 0.552, 0.510 and
+0.513% at tt, ss_cold and ff_hot. Each netlist draws its own 50 samples, which alone moves a spread
+by about 10%, and on one fixed set of 40 pixels (a scratch deck, see the design notes) the longer M2
+cut the spread from 0.73 to 0.61% at tt. But a longer M2 bends the amplifier's transfer, and the
+linearity at 1.6 V and -40 C read 1.035% against its 1% limit, so M2 stays at 0.42/1 um. The own
+row's 0.5% is missed (see the open items).
+
 Pins
 ----
 
@@ -364,6 +386,11 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - 233 mV
      - ff_hot, 1.6 V
      - extracted leaves
+   * - own row: pixel gain spread, sigma over mean of 50 samples
+     - at most 0.5%
+     - 0.516%, missed
+     - ff_hot
+     - extracted leaves (``signoff sim pixel_dc``)
    * - own row: lowest FD level over the frames
      - at least 0 mV
      - 335 mV
@@ -642,6 +669,7 @@ Open items
 ----------
 
 Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
-250 mV) and gate nothing. gc_bias is not drawn, so the reference start-up and every figure that
-includes the bias use its schematic. The row noise of a shared bias is not limited by the
-specification and stays at about a third of the column noise.
+250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at tt and ff_hot (0.506
+and 0.516%), and its 0.3% stretch row at every corner. gc_bias is not drawn, so the reference
+start-up and every figure that includes the bias use its schematic. The row noise of a shared bias
+is not limited by the specification and stays at about a third of the column noise.
