@@ -156,30 +156,94 @@ C {lab_pin.sym} 1780 560 0 0 {name=l89 lab=pmos_gate}
 C {lab_pin.sym} 1820 530 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 1820 560 0 1 {name=l91 lab=VDD}
 T {W sets I_AMP0, 4 x 0.5 uA at tt: the RST kick adds the rest} 1990 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MAMPREF W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 730 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 1780 700 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 1820 670 0 1 {name=l94 lab=vamp0}
-C {lab_pin.sym} 1820 700 0 1 {name=l95 lab=vamp0}
-T {copies of M2, four averaged: source gives V_AMP0} 1990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3133 -2300 0 0 {name=MAMPREFB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 3193 -2320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3153 -2270 0 1 {name=lr25 lab=VSS}
-C {lab_pin.sym} 3113 -2300 0 0 {name=lr26 lab=VSS}
-C {lab_pin.sym} 3153 -2330 0 1 {name=lr27 lab=vamp0}
-C {lab_pin.sym} 3153 -2300 0 1 {name=lr28 lab=vamp0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4466 -2300 0 0 {name=MAMPREFC W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 4526 -2320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4486 -2270 0 1 {name=lr29 lab=VSS}
-C {lab_pin.sym} 4446 -2300 0 0 {name=lr30 lab=VSS}
-C {lab_pin.sym} 4486 -2330 0 1 {name=lr31 lab=vamp0}
-C {lab_pin.sym} 4486 -2300 0 1 {name=lr32 lab=vamp0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5799 -2300 0 0 {name=MAMPREFD W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 5859 -2320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5819 -2270 0 1 {name=lr33 lab=VSS}
-C {lab_pin.sym} 5779 -2300 0 0 {name=lr34 lab=VSS}
-C {lab_pin.sym} 5819 -2330 0 1 {name=lr35 lab=vamp0}
-C {lab_pin.sym} 5819 -2300 0 1 {name=lr36 lab=vamp0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MAMPREF1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 730 0 1 {name=ls901 lab=ampref_mid}
+C {lab_pin.sym} 1780 700 0 0 {name=ls902 lab=VSS}
+C {lab_pin.sym} 1820 670 0 1 {name=ls903 lab=vamp0}
+C {lab_pin.sym} 1820 700 0 1 {name=ls904 lab=vamp0}
+T {V_AMP0 reference, one of four copies of the pixel's M2 stack, averaged} 1860 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 700 0 0 {name=MAMPREF2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2060 730 0 1 {name=ls905 lab=ampref_mid}
+C {lab_pin.sym} 2020 700 0 0 {name=ls906 lab=VSS}
+C {lab_pin.sym} 2060 670 0 1 {name=ls907 lab=vamp0}
+C {lab_pin.sym} 2060 700 0 1 {name=ls908 lab=vamp0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 700 0 0 {name=MAMPREF3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2300 730 0 1 {name=ls909 lab=VSS}
+C {lab_pin.sym} 2260 700 0 0 {name=ls910 lab=VSS}
+C {lab_pin.sym} 2300 670 0 1 {name=ls911 lab=ampref_mid}
+C {lab_pin.sym} 2300 700 0 1 {name=ls912 lab=ampref_mid}
+T {lower pair of the copy in its own well, as in the pixel} 2340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 700 0 0 {name=MAMPREF4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2540 730 0 1 {name=ls913 lab=VSS}
+C {lab_pin.sym} 2500 700 0 0 {name=ls914 lab=VSS}
+C {lab_pin.sym} 2540 670 0 1 {name=ls915 lab=ampref_mid}
+C {lab_pin.sym} 2540 700 0 1 {name=ls916 lab=ampref_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3133 -2300 0 0 {name=MAMPREFB1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3153 -2270 0 1 {name=ls917 lab=amprefb_mid}
+C {lab_pin.sym} 3113 -2300 0 0 {name=ls918 lab=VSS}
+C {lab_pin.sym} 3153 -2330 0 1 {name=ls919 lab=vamp0}
+C {lab_pin.sym} 3153 -2300 0 1 {name=ls920 lab=vamp0}
+T {V_AMP0 reference, copy of the pixel's M2 stack} 3193 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3373 -2300 0 0 {name=MAMPREFB2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3393 -2270 0 1 {name=ls921 lab=amprefb_mid}
+C {lab_pin.sym} 3353 -2300 0 0 {name=ls922 lab=VSS}
+C {lab_pin.sym} 3393 -2330 0 1 {name=ls923 lab=vamp0}
+C {lab_pin.sym} 3393 -2300 0 1 {name=ls924 lab=vamp0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3613 -2300 0 0 {name=MAMPREFB3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3633 -2270 0 1 {name=ls925 lab=VSS}
+C {lab_pin.sym} 3593 -2300 0 0 {name=ls926 lab=VSS}
+C {lab_pin.sym} 3633 -2330 0 1 {name=ls927 lab=amprefb_mid}
+C {lab_pin.sym} 3633 -2300 0 1 {name=ls928 lab=amprefb_mid}
+T {lower pair in its own well} 3673 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3853 -2300 0 0 {name=MAMPREFB4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3873 -2270 0 1 {name=ls929 lab=VSS}
+C {lab_pin.sym} 3833 -2300 0 0 {name=ls930 lab=VSS}
+C {lab_pin.sym} 3873 -2330 0 1 {name=ls931 lab=amprefb_mid}
+C {lab_pin.sym} 3873 -2300 0 1 {name=ls932 lab=amprefb_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4466 -2300 0 0 {name=MAMPREFC1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4486 -2270 0 1 {name=ls933 lab=amprefc_mid}
+C {lab_pin.sym} 4446 -2300 0 0 {name=ls934 lab=VSS}
+C {lab_pin.sym} 4486 -2330 0 1 {name=ls935 lab=vamp0}
+C {lab_pin.sym} 4486 -2300 0 1 {name=ls936 lab=vamp0}
+T {V_AMP0 reference, copy of the pixel's M2 stack} 4526 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4706 -2300 0 0 {name=MAMPREFC2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4726 -2270 0 1 {name=ls937 lab=amprefc_mid}
+C {lab_pin.sym} 4686 -2300 0 0 {name=ls938 lab=VSS}
+C {lab_pin.sym} 4726 -2330 0 1 {name=ls939 lab=vamp0}
+C {lab_pin.sym} 4726 -2300 0 1 {name=ls940 lab=vamp0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4946 -2300 0 0 {name=MAMPREFC3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4966 -2270 0 1 {name=ls941 lab=VSS}
+C {lab_pin.sym} 4926 -2300 0 0 {name=ls942 lab=VSS}
+C {lab_pin.sym} 4966 -2330 0 1 {name=ls943 lab=amprefc_mid}
+C {lab_pin.sym} 4966 -2300 0 1 {name=ls944 lab=amprefc_mid}
+T {lower pair in its own well} 5006 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5186 -2300 0 0 {name=MAMPREFC4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5206 -2270 0 1 {name=ls945 lab=VSS}
+C {lab_pin.sym} 5166 -2300 0 0 {name=ls946 lab=VSS}
+C {lab_pin.sym} 5206 -2330 0 1 {name=ls947 lab=amprefc_mid}
+C {lab_pin.sym} 5206 -2300 0 1 {name=ls948 lab=amprefc_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5799 -2300 0 0 {name=MAMPREFD1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5819 -2270 0 1 {name=ls949 lab=amprefd_mid}
+C {lab_pin.sym} 5779 -2300 0 0 {name=ls950 lab=VSS}
+C {lab_pin.sym} 5819 -2330 0 1 {name=ls951 lab=vamp0}
+C {lab_pin.sym} 5819 -2300 0 1 {name=ls952 lab=vamp0}
+T {V_AMP0 reference, copy of the pixel's M2 stack} 5859 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6039 -2300 0 0 {name=MAMPREFD2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6059 -2270 0 1 {name=ls953 lab=amprefd_mid}
+C {lab_pin.sym} 6019 -2300 0 0 {name=ls954 lab=VSS}
+C {lab_pin.sym} 6059 -2330 0 1 {name=ls955 lab=vamp0}
+C {lab_pin.sym} 6059 -2300 0 1 {name=ls956 lab=vamp0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6279 -2300 0 0 {name=MAMPREFD3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6299 -2270 0 1 {name=ls957 lab=VSS}
+C {lab_pin.sym} 6259 -2300 0 0 {name=ls958 lab=VSS}
+C {lab_pin.sym} 6299 -2330 0 1 {name=ls959 lab=amprefd_mid}
+C {lab_pin.sym} 6299 -2300 0 1 {name=ls960 lab=amprefd_mid}
+T {lower pair in its own well} 6339 -2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6519 -2300 0 0 {name=MAMPREFD4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6539 -2270 0 1 {name=ls961 lab=VSS}
+C {lab_pin.sym} 6499 -2300 0 0 {name=ls962 lab=VSS}
+C {lab_pin.sym} 6539 -2330 0 1 {name=ls963 lab=amprefd_mid}
+C {lab_pin.sym} 6539 -2300 0 1 {name=ls964 lab=amprefd_mid}
 C {devices/capa.sym} 1800 -2160 0 0 {name=CW3 m=1 value=2f}
 C {lab_pin.sym} 1800 -2190 0 1 {name=l96 lab=vamp0}
 C {lab_pin.sym} 1800 -2130 0 1 {name=l97 lab=VSS}
@@ -209,30 +273,94 @@ C {lab_pin.sym} 6419 -2970 0 1 {name=lr9 lab=REP}
 C {lab_pin.sym} 6379 -3000 0 0 {name=lr10 lab=VRST}
 C {lab_pin.sym} 6419 -3030 0 1 {name=lr11 lab=VDD}
 C {lab_pin.sym} 6419 -3000 0 1 {name=lr12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 140 0 0 {name=MREP2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 1 {name=l102 lab=replica_drain}
-C {lab_pin.sym} 2380 140 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 2420 110 0 1 {name=l104 lab=REP}
-C {lab_pin.sym} 2420 140 0 1 {name=l105 lab=REP}
-T {copy of M2, four averaged for matching} 2590 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3733 -2860 0 0 {name=MREP2B W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 3793 -2880 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3753 -2830 0 1 {name=lr13 lab=replica_drain}
-C {lab_pin.sym} 3713 -2860 0 0 {name=lr14 lab=VSS}
-C {lab_pin.sym} 3753 -2890 0 1 {name=lr15 lab=REP}
-C {lab_pin.sym} 3753 -2860 0 1 {name=lr16 lab=REP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5066 -2860 0 0 {name=MREP2C W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 5126 -2880 0 0 0.2 0.2 {}
-C {lab_pin.sym} 5086 -2830 0 1 {name=lr17 lab=replica_drain}
-C {lab_pin.sym} 5046 -2860 0 0 {name=lr18 lab=VSS}
-C {lab_pin.sym} 5086 -2890 0 1 {name=lr19 lab=REP}
-C {lab_pin.sym} 5086 -2860 0 1 {name=lr20 lab=REP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6399 -2860 0 0 {name=MREP2D W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M2, one of four averaged for matching} 6459 -2880 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6419 -2830 0 1 {name=lr21 lab=replica_drain}
-C {lab_pin.sym} 6379 -2860 0 0 {name=lr22 lab=VSS}
-C {lab_pin.sym} 6419 -2890 0 1 {name=lr23 lab=REP}
-C {lab_pin.sym} 6419 -2860 0 1 {name=lr24 lab=REP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 140 0 0 {name=MREP21 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=ls965 lab=rep2_mid}
+C {lab_pin.sym} 2380 140 0 0 {name=ls966 lab=VSS}
+C {lab_pin.sym} 2420 110 0 1 {name=ls967 lab=REP}
+C {lab_pin.sym} 2420 140 0 1 {name=ls968 lab=REP}
+T {replica load, one of four copies of the pixel's M2 stack, averaged} 2460 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 140 0 0 {name=MREP22 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2660 170 0 1 {name=ls969 lab=rep2_mid}
+C {lab_pin.sym} 2620 140 0 0 {name=ls970 lab=VSS}
+C {lab_pin.sym} 2660 110 0 1 {name=ls971 lab=REP}
+C {lab_pin.sym} 2660 140 0 1 {name=ls972 lab=REP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 140 0 0 {name=MREP23 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2900 170 0 1 {name=ls973 lab=replica_drain}
+C {lab_pin.sym} 2860 140 0 0 {name=ls974 lab=VSS}
+C {lab_pin.sym} 2900 110 0 1 {name=ls975 lab=rep2_mid}
+C {lab_pin.sym} 2900 140 0 1 {name=ls976 lab=rep2_mid}
+T {lower pair of the copy in its own well, as in the pixel} 2940 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 140 0 0 {name=MREP24 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3140 170 0 1 {name=ls977 lab=replica_drain}
+C {lab_pin.sym} 3100 140 0 0 {name=ls978 lab=VSS}
+C {lab_pin.sym} 3140 110 0 1 {name=ls979 lab=rep2_mid}
+C {lab_pin.sym} 3140 140 0 1 {name=ls980 lab=rep2_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3733 -2860 0 0 {name=MREP2B1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3753 -2830 0 1 {name=ls981 lab=rep2b_mid}
+C {lab_pin.sym} 3713 -2860 0 0 {name=ls982 lab=VSS}
+C {lab_pin.sym} 3753 -2890 0 1 {name=ls983 lab=REP}
+C {lab_pin.sym} 3753 -2860 0 1 {name=ls984 lab=REP}
+T {replica load, copy of the pixel's M2 stack} 3793 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3973 -2860 0 0 {name=MREP2B2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3993 -2830 0 1 {name=ls985 lab=rep2b_mid}
+C {lab_pin.sym} 3953 -2860 0 0 {name=ls986 lab=VSS}
+C {lab_pin.sym} 3993 -2890 0 1 {name=ls987 lab=REP}
+C {lab_pin.sym} 3993 -2860 0 1 {name=ls988 lab=REP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4213 -2860 0 0 {name=MREP2B3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4233 -2830 0 1 {name=ls989 lab=replica_drain}
+C {lab_pin.sym} 4193 -2860 0 0 {name=ls990 lab=VSS}
+C {lab_pin.sym} 4233 -2890 0 1 {name=ls991 lab=rep2b_mid}
+C {lab_pin.sym} 4233 -2860 0 1 {name=ls992 lab=rep2b_mid}
+T {lower pair in its own well} 4273 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4453 -2860 0 0 {name=MREP2B4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4473 -2830 0 1 {name=ls993 lab=replica_drain}
+C {lab_pin.sym} 4433 -2860 0 0 {name=ls994 lab=VSS}
+C {lab_pin.sym} 4473 -2890 0 1 {name=ls995 lab=rep2b_mid}
+C {lab_pin.sym} 4473 -2860 0 1 {name=ls996 lab=rep2b_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5066 -2860 0 0 {name=MREP2C1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5086 -2830 0 1 {name=ls997 lab=rep2c_mid}
+C {lab_pin.sym} 5046 -2860 0 0 {name=ls998 lab=VSS}
+C {lab_pin.sym} 5086 -2890 0 1 {name=ls999 lab=REP}
+C {lab_pin.sym} 5086 -2860 0 1 {name=ls1000 lab=REP}
+T {replica load, copy of the pixel's M2 stack} 5126 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5306 -2860 0 0 {name=MREP2C2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5326 -2830 0 1 {name=ls1001 lab=rep2c_mid}
+C {lab_pin.sym} 5286 -2860 0 0 {name=ls1002 lab=VSS}
+C {lab_pin.sym} 5326 -2890 0 1 {name=ls1003 lab=REP}
+C {lab_pin.sym} 5326 -2860 0 1 {name=ls1004 lab=REP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5546 -2860 0 0 {name=MREP2C3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5566 -2830 0 1 {name=ls1005 lab=replica_drain}
+C {lab_pin.sym} 5526 -2860 0 0 {name=ls1006 lab=VSS}
+C {lab_pin.sym} 5566 -2890 0 1 {name=ls1007 lab=rep2c_mid}
+C {lab_pin.sym} 5566 -2860 0 1 {name=ls1008 lab=rep2c_mid}
+T {lower pair in its own well} 5606 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5786 -2860 0 0 {name=MREP2C4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5806 -2830 0 1 {name=ls1009 lab=replica_drain}
+C {lab_pin.sym} 5766 -2860 0 0 {name=ls1010 lab=VSS}
+C {lab_pin.sym} 5806 -2890 0 1 {name=ls1011 lab=rep2c_mid}
+C {lab_pin.sym} 5806 -2860 0 1 {name=ls1012 lab=rep2c_mid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6399 -2860 0 0 {name=MREP2D1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6419 -2830 0 1 {name=ls1013 lab=rep2d_mid}
+C {lab_pin.sym} 6379 -2860 0 0 {name=ls1014 lab=VSS}
+C {lab_pin.sym} 6419 -2890 0 1 {name=ls1015 lab=REP}
+C {lab_pin.sym} 6419 -2860 0 1 {name=ls1016 lab=REP}
+T {replica load, copy of the pixel's M2 stack} 6459 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6639 -2860 0 0 {name=MREP2D2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6659 -2830 0 1 {name=ls1017 lab=rep2d_mid}
+C {lab_pin.sym} 6619 -2860 0 0 {name=ls1018 lab=VSS}
+C {lab_pin.sym} 6659 -2890 0 1 {name=ls1019 lab=REP}
+C {lab_pin.sym} 6659 -2860 0 1 {name=ls1020 lab=REP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6879 -2860 0 0 {name=MREP2D3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6899 -2830 0 1 {name=ls1021 lab=replica_drain}
+C {lab_pin.sym} 6859 -2860 0 0 {name=ls1022 lab=VSS}
+C {lab_pin.sym} 6899 -2890 0 1 {name=ls1023 lab=rep2d_mid}
+C {lab_pin.sym} 6899 -2860 0 1 {name=ls1024 lab=rep2d_mid}
+T {lower pair in its own well} 6939 -2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7119 -2860 0 0 {name=MREP2D4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7139 -2830 0 1 {name=ls1025 lab=replica_drain}
+C {lab_pin.sym} 7099 -2860 0 0 {name=ls1026 lab=VSS}
+C {lab_pin.sym} 7139 -2890 0 1 {name=ls1027 lab=rep2d_mid}
+C {lab_pin.sym} 7139 -2860 0 1 {name=ls1028 lab=rep2d_mid}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 280 0 0 {name=MREPSW W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 250 0 1 {name=l106 lab=replica_drain}
 C {lab_pin.sym} 2380 280 0 0 {name=l107 lab=pd_n}

@@ -27,12 +27,28 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=FD}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=BP}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
 T {input device; 1 um length for matching and flat gain} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 20 370 0 1 {name=l11 lab=AMP}
-C {lab_pin.sym} 20 400 0 1 {name=l12 lab=AMP}
-T {load in own well; W/L ratio 2.4 sets A near 1.6} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M2A W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=ls901 lab=M2MID}
+C {lab_pin.sym} -20 800 0 0 {name=ls902 lab=VSS}
+C {lab_pin.sym} 20 770 0 1 {name=ls903 lab=AMP}
+C {lab_pin.sym} 20 800 0 1 {name=ls904 lab=AMP}
+T {load: two parallel pairs of 0.42/1 in series, the W/L of one (2.4 below M1 sets A near 1.6) at four times its area for matching} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 800 0 0 {name=M2B W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 830 0 1 {name=ls905 lab=M2MID}
+C {lab_pin.sym} 220 800 0 0 {name=ls906 lab=VSS}
+C {lab_pin.sym} 260 770 0 1 {name=ls907 lab=AMP}
+C {lab_pin.sym} 260 800 0 1 {name=ls908 lab=AMP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 800 0 0 {name=M2C W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 830 0 1 {name=ls909 lab=VSS}
+C {lab_pin.sym} 460 800 0 0 {name=ls910 lab=VSS}
+C {lab_pin.sym} 500 770 0 1 {name=ls911 lab=M2MID}
+C {lab_pin.sym} 500 800 0 1 {name=ls912 lab=M2MID}
+T {lower pair in its own well on M2MID: no body effect, so the stack keeps the reset level and the range near those of one device} 540 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=M2D W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 830 0 1 {name=ls913 lab=VSS}
+C {lab_pin.sym} 700 800 0 0 {name=ls914 lab=VSS}
+C {lab_pin.sym} 740 770 0 1 {name=ls915 lab=M2MID}
+C {lab_pin.sym} 740 800 0 1 {name=ls916 lab=M2MID}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MS1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l13 lab=CS}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=S1_N}
