@@ -123,16 +123,19 @@ crossings: netlist rtl layout
 	signoff sim tb/crossings.toml pixel_dc --corner ff_hot_low_supply --samples 50
 
 # sensor figures and photodiode window for the datasheet: each corner at its own
-# temperature, on the extracted core, then the window at the crossings
+# temperature, on the extracted core, with the read noise at gains 4 and 8, then
+# the window at the crossings
 SENSOR_CORNERS := tt:27 ss_cold:-40 ff_hot:105
 sensor: pixel-dc
-	@set -e; args=""; set -- $(PIXEL_DC_RUNS); for entry in $(SENSOR_CORNERS); do \
+	@set -e; args=""; gain8=""; set -- $(PIXEL_DC_RUNS); for entry in $(SENSOR_CORNERS); do \
 	  corner=$${entry%%:*}; temp=$${entry#*:}; out=build/signoff/sensor.$$corner; \
 	  echo "== sensor figures at $$corner"; \
 	  signoff sim -j 1 --out $$out.core signoff/gc_core.toml sensor --corner $$corner; \
 	  signoff sim -j 1 --out $$out.noise signoff/golden_column.toml noise --corner $$corner --at temp=$$temp; \
+	  signoff sim -j 1 --out $$out.noise8 signoff/golden_column.toml noise --corner $$corner --at temp=$$temp --at gain=8; \
 	  args="$$args --corner $$corner $$out.core/spec/sensor/$$corner"; \
 	  args="$$args $$out.noise/spec/noise/$${corner}_temp_$$temp.0 $$1"; shift; \
+	  gain8="$$gain8 --gain8 $$corner $$out.noise8/spec/noise/$${corner}_gain_8.0_temp_$$temp.0"; \
 	done; \
 	for corner in $(CROSSINGS); do \
 	  echo "== photodiode window at $$corner"; \
@@ -140,4 +143,4 @@ sensor: pixel-dc
 	  args="$$args --window $$corner build/signoff/sensor.$$corner/spec/sensor/$$corner"; \
 	  args="$$args build/signoff/sensor.$$corner/spec/pixel_dc/$$corner"; \
 	done; \
-	python3 -m golden_column.sensor $$args --out doc/sensor.rst
+	python3 -m golden_column.sensor $$args $$gain8 --out doc/sensor.rst

@@ -317,15 +317,19 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
    ss_cold) stayed met (signoff sim of each bench, extracted leaves). Reverted: M2 and its copies
    are 0.42/1 again.
 
-The best figure on record is therefore the first design's, 0.506, 0.421 and 0.516% at tt, ss_cold
-and ff_hot (signoff sim pixel_dc, 50 samples at each corner, extracted leaves), and about 0.73% at
-tt over the scratch deck's 40 pixels. M2's threshold mismatch sets most of it at tt and ff_hot, and
-M2 cannot grow at the same W/L, because a longer M2 no longer tracks M1's law and the linearity at
-ss_cold fails, even at a quarter more length. M1's share, 0.16 to 0.25%, sits on FD and would cost
-conversion gain. The row pixel_gain_spread stays open in signoff/pending, and 0.3% is out of reach
-with this amplifier: it needs M2 at about nine times its first area, and at ss_cold that leaves a
-window of about 10 mV for the reset level between the range's collapse into weak inversion and its
-loss of linearity, against a reset-level spread of 9 mV from the bias.
+4. M2 and each of its copies as four separate 0.42/1 devices, two parallel pairs in series. The
+   stack has the W/L of one device and four times its area, and each segment keeps the L = 1
+   bin, so the law changes far less than for one longer device. With all four in M2's well on AMP
+   the lower pair had body effect, and the nominal 1% range at ss_cold fell from 235 to 213 mV
+   with the linearity at 0.91% (signoff sim pixel_dc and linearity, ss_cold, schematic). With the
+   lower pair in a well of its own on the middle node the range is 221 mV and the linearity 0.83%
+   on the schematic, against 235 mV and 0.66% for the first design in the same runs. A stays at
+   1.31 at ss_cold, and V_AMP0 moves by 7 mV. The spread is 0.38, 0.48 and 0.34% at tt, ss_cold
+   and ff_hot (signoff sim pixel_dc, 50 samples at each corner, schematic), with a smallest range
+   of 201 mV at ss_cold. A fit of each sample's gain to its FD reset level puts under 0.07% of it
+   on the reset-level spread of the bias (7 mV at ss_cold), and a servo input pair of four times
+   the area left the figure at 0.47% at ss_cold, so the bias is not what sets it. The extracted
+   figures are below.
 
 The per-pixel self-reset level of the seed paper's section 4 was checked with the self-reset bench
 (``tb/self_reset.spice``, ``make self-reset``): the pixel with FD tied to AMP and BP on VDD, and a

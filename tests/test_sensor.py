@@ -81,3 +81,50 @@ def test_command_writes_the_tables(tmp_path):
 
 def test_command_fails_on_missing_run():
     assert sensor.main(["--corner", "tt", "nowhere", "nowhere", "nowhere"]) == 1
+
+
+def gain8_noise():
+    return sensor.read_run(os.path.join(KNOWN, "noise_gain8"), sensor.NOISE_GAIN8)
+
+
+def test_gain8_known_answer():
+    # 1.6/2 x 0.8 x 8 = 5.12 from FD to VOUT, so 700 mV of output is 136.72 mV at FD
+    result = sensor.gain8_figures(gain8_noise(), 10.0, 250.0)
+    assert result["read_noise_gain8_e"] == pytest.approx(15.0, rel=1e-6)
+    assert result["swing_gain8_mv"] == pytest.approx(136.71875, rel=1e-6)
+    assert result["full_well_gain8_e"] == pytest.approx(13671.875, rel=1e-6)
+
+
+def test_gain8_full_well_takes_the_smaller_limit():
+    # a linear range below the swing limit sets the full well instead
+    result = sensor.gain8_figures(gain8_noise(), 10.0, 100.0)
+    assert result["full_well_gain8_e"] == pytest.approx(10000.0, rel=1e-6)
+    wide = sensor.gain8_figures(gain8_noise(), 10.0, 300.0)
+    assert wide["full_well_gain8_e"] == pytest.approx(13671.875, rel=1e-6)
+
+
+def test_gain8_missing_gain_fails():
+    noise = gain8_noise()
+    del noise["a_small_signal"]
+    with pytest.raises(sensor.SensorError, match="a_small_signal"):
+        sensor.gain8_figures(noise, 10.0, 250.0)
+
+
+def test_gain8_run_without_its_figures_fails():
+    with pytest.raises(sensor.SensorError, match="g_sf_small_signal"):
+        sensor.read_run(os.path.join(KNOWN, "noise"), sensor.NOISE_GAIN8)
+
+
+def test_command_writes_the_gain8_rows(tmp_path):
+    out = tmp_path / "sensor.rst"
+    folders = [os.path.join(KNOWN, name) for name in ("sensor", "noise", "pixel_dc")]
+    gain8 = os.path.join(KNOWN, "noise_gain8")
+    assert sensor.main(["--corner", "tt", *folders, "--gain8", "tt", gain8, "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "read noise, gain 8 (e-)" in text and "13672" in text
+
+
+def test_command_fails_on_gain8_without_its_corner():
+    folders = [os.path.join(KNOWN, name) for name in ("sensor", "noise", "pixel_dc")]
+    gain8 = os.path.join(KNOWN, "noise_gain8")
+    assert sensor.main(["--corner", "tt", *folders, "--gain8", "ss_cold", gain8]) == 1
