@@ -328,7 +328,7 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - linearity on the joined core (``signoff run signoff/gc_core.toml``)
      - at most 1%
-     - 0.64%
+     - 0.82%
      - ss_cold
      - extracted core
    * - linearity yield, 50 mismatch samples with 160 mV of range
@@ -431,7 +431,7 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
    * - gc_pixel
      - sharing ratio error of C_S and C_R
      - at most 1%
-     - 0.226% at tt
+     - 0.220% at tt
    * - gc_sink
      - current drift through a held row
      - at most 0.1%
@@ -451,7 +451,7 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
    * - gc_core
      - linearity over 200 mV at gain 4
      - at most 1%
-     - 0.641% at ss_cold
+     - 0.818% at ss_cold
 
 Both stretch rows are missed and gate nothing. The read noise misses 300 uV by 15 uV at ff_hot
 (see the noise below); the linear range is set by M1 leaving saturation at 1.6 V and -40 C.

@@ -497,10 +497,13 @@ Pitch and floorplan
 ~~~~~~~~~~~~~~~~~~~
 
 The pixel is drawn at a 24 um square pitch. A region of 23.4 x 8.5 um (199 um2, 34.5% of the pitch)
-at its top is left free of devices and metal for the bench's photodiode and transfer gate, and FD
-is a metal1 pad on that region's lower edge. The capacitors lie over the transistors in the lower
-15.5 um. The array lines (RST, BP, S1_N, S2_N, SEL, VRST, VDD, VSS) cross the cell on metal2 from
-edge to edge, and COL runs up its left edge on metal1, so pixels tile.
+at its top is left free of devices and metal for the bench's photodiode and transfer gate, and FD is
+a metal1 pad on that region's lower edge. The capacitors lie over the transistors in the lower
+15.5 um. The amplifier's load is one row of four devices across the cell's right half, at the height
+of the gap between the capacitor rows (y = 6.8 to 8.9 um). Between x = 14.6 and 18.4 um nothing of
+the pixel goes below y = 6.44 um on metal1, because gc_core brings its VDD and VSS straps up to the
+pixel's lines there. The array lines (RST, BP, S1_N, S2_N, SEL, VRST, VDD, VSS) cross the cell on
+metal2 from edge to edge, and COL runs up its left edge on metal1, so pixels tile.
 
 The column readout is 48 um wide, two pixel pitches, because odd and even columns are read at
 opposite edges of the array. gc_core stacks, from the top, the pixel over the column's left 24 um,
@@ -521,6 +524,14 @@ Matching
   follower's and MDUM's gate drops are mirrored. Extracted, C_S carried 15.3 fF of parasitics and
   C_R 14.6 fF in the first drawing. FD, M1 and RST sit together under the FD pad, away from the
   lines that switch at the samples (see the layout failures).
+* The amplifier's load is four separate 0.42/1 devices in one row, M2C M2A M2B M2D, with each pair
+  mirrored about the row's centre, so both pairs share one centroid. M2A and M2B share an n-well on
+  AMP, and M2C and M2D each have a well of their own on M2MID, 1.31 um from it. AMP runs below the
+  row and rises to M2A and M2B at its centre, and the two halves of M2MID are joined on li under
+  that drop. Every wire of the stack lies under the VSS sheet. AMP couples 0.154 fF to C_S and
+  0.095 fF to C_R, against 0.164 and 0.095 fF with the single M2, and M2MID 0.007 fF to C_S and none
+  to C_R in Magic's extraction (signoff extract signoff/gc_pixel.toml). M2MID is labelled for
+  probes.
 * gc_pgacap's twelve 200 fF units form a 3 x 4 array inside a ring of dummies (2 um wide at the
   sides, where full units do not fit in 48 um). The eight units of C1 fill the outer columns, and
   the centre column holds, from the top, B, A, F and B (F the fixed unit of C2, A and B its two
@@ -554,9 +565,9 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_pixel
      - sharing ratio error
      - at most 1%
-     - 0.226% at tt
-     - 0.212 to 0.226%
-     - 80.2 fF
+     - 0.220% at tt
+     - 0.205 to 0.220%
+     - 86.7 fF
    * - gc_sink
      - current drift through a held row
      - at most 0.1%
@@ -584,9 +595,9 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_core
      - linearity over 200 mV, gain 4
      - at most 1%
-     - 0.641% at ss_cold
+     - 0.818% at ss_cold
      - ss_cold only
-     - 914.1 fF
+     - 920.7 fF
 
 gc_pgacap is 48 x 74 um. C1/C2 falls short of the gain at every gain and corner:
 
@@ -618,11 +629,17 @@ INN's port line (0.015 fF). Each C1 unit reads 9.470 fF beside the kit's device,
 carry 0.32 and 0.68 fF to OUT beyond their units' own.
 
 gc_core's LVS compares the flattened layout with build/netlist/gc_core.spice, the leaves' netlists
-followed by spice/gc_core.spice. Its wiring adds about 153 fF to the leaves' own 761 fF, of which
+followed by spice/gc_core.spice. Its wiring adds about 153 fF to the leaves' own 768 fF, of which
 COL takes 6.0 fF and INN 0.5 fF. The coupling from INN to OUT grows by 0.002 fF, to 9.587 fF with
 F's own, and that from INN to COL not at all.
 Magic extracts about 9 fF between the plates of every MIM unit beside the kit's device, so C1 and
 C2 read 4.7% high and the OTA's compensation 4.6% high; the ratios are unchanged.
+
+With the pixel's load drawn as its stack of four devices, gc_core's linearity is 0.818% at ss_cold,
+against 0.641% with the single M2. The core's schematic gives 0.830% (signoff sim
+signoff/gc_core.toml linearity --corner ss_cold --schematic), so the rise comes with the stack and
+not with its drawing. FD reads 7.13 fF at tt on the extracted core with either load, 0.87 fC over
+121.96 mV against 121.97 mV (signoff sim signoff/gc_core.toml sensor --corner tt).
 
 Layout failures
 ~~~~~~~~~~~~~~~

@@ -95,11 +95,19 @@ dev MDUM nfet_03v3_nvt 2.0 11.505 0 w 0.5 l 0.9 guard 0 topc 1 botc 0
 dev MSF nfet_03v3_nvt 2.0 4.705 v w 2 l 0.9 guard 0 topc 1 botc 0
 dev MSEL nfet_03v3_nvt 3.6 4.705 0 w 2 l 0.5 guard 0 topc 0 botc 1
 
-# Place the sample switches and the amplifier load
+# Place the sample switches
 dev MS1 pfet_01v8_lvt 7.2 9.78 0 w 0.42 l 0.35 guard 0 topc 1 botc 0
 dev MS1D pfet_01v8_lvt 7.2 5.68 v w 0.42 l 0.35 guard 0 topc 1 botc 0
 dev MS2 pfet_01v8_lvt 5.82 7.73 270 w 0.42 l 0.35 guard 0 topc 1 botc 0
-dev M2 pfet_01v8_lvt 13.2 6.32 0 w 0.42 l 1 guard 0 topc 0 botc 1
+
+# Place the amplifier load as one row, M2C M2A M2B M2D, mirrored about
+# x = 17.5 with its gates contacted on top. gc_core runs metal1 straps up
+# to the VDD and VSS lines at x = 14.6 to 18.4, so nothing of the stack
+# goes below y = 6.44 there.
+dev M2C pfet_01v8_lvt 13.14 8.4 v w 0.42 l 1 guard 0 topc 0 botc 1
+dev M2A pfet_01v8_lvt 16.39 8.4 v w 0.42 l 1 guard 0 topc 0 botc 1
+dev M2B pfet_01v8_lvt 18.61 8.4 180 w 0.42 l 1 guard 0 topc 0 botc 1
+dev M2D pfet_01v8_lvt 21.86 8.4 180 w 0.42 l 1 guard 0 topc 0 botc 1
 
 # Place the amplifier device and the reset switch under the FD pad, above
 # RST and VRST. FD floats between the two samples, so S1_N and S2_N stay
@@ -110,9 +118,11 @@ dev MRST nfet_01v8_lvt 11.0 13.52 270 w 0.42 l 0.15 guard 0 topc 0 botc 1
 # Draw the wells and their taps
 rect nwell 5.2 4.9 10.45 10.4
 rect nwell 8.33 10.4 10.27 12.11
-rect nwell 12.23 5.79 14.17 7.9
+rect nwell 12.17 6.82 14.11 8.93
+rect nwell 15.42 6.82 19.58 8.93
+rect nwell 20.89 6.82 22.83 8.93
 tap nsubdiff nsc 9.3 5.33
-tap nsubdiff nsc 13.2 7.45
+foreach x {13.14 17.5 21.86} { tap nsubdiff nsc $x 7.27 }
 tap mvpsubdiff mvpsc 2.0 7.73
 tap psubdiff psc 11.9 13.0
 
@@ -156,16 +166,34 @@ rect m1 7.05 5.1 7.35 5.46
 via1 7.2 5.3
 via1 9.3 5.33
 
-# Wire the amplifier node, its load and the power phase
+# Wire the amplifier node and the power phase
 rect m1 7.405 5.65 7.635 9.81
 rect m1 7.405 9.45 8.77 9.75
 rect m1 8.54 9.45 8.77 12.42
-rect m1 7.405 6.35 12.67 6.65
-rect m1 12.44 6.29 12.67 7.6
-rect m1 12.44 7.3 13.35 7.6
-rect m1 12.72 5.855 14.0 6.085
-rect m1 13.73 1.9 14.0 6.71
-via1 13.85 2.1
+
+# Bring AMP under the load row to M2A, M2B and their well tap
+rect m1 7.405 6.5 17.65 6.8
+rect m1 17.35 6.5 17.65 8.43
+rect m1 16.92 8.01 18.08 8.43
+
+# Join M2MID at each side, and across the row on li under AMP
+rect m1 13.67 8.01 15.86 8.43
+rect m1 19.14 8.01 21.33 8.43
+rect m1 12.97 7.1 13.9 7.44
+rect m1 13.67 7.1 13.9 8.43
+rect m1 21.1 7.1 22.03 7.44
+rect m1 21.1 7.1 21.33 8.43
+rect li 13.7 7.63 13.87 8.0
+rect li 21.13 7.63 21.3 8.0
+rect li 13.7 7.63 21.3 7.8
+box [um 14.5] [um 8.01] [um 15.0] [um 8.43]
+label M2MID c m1
+
+# Tie the load's gates and M2C, M2D to VSS, down the right end
+rect m1 12.38 8.635 22.62 8.865
+rect m1 12.38 8.01 12.61 8.865
+rect m1 22.39 2.41 22.69 8.865
+via1 22.54 2.6
 
 # Drop BP to its line in the row gap. BP falls after the signal sample,
 # and only there does its line touch both hold nodes alike.
