@@ -63,11 +63,20 @@ check:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(MAKE) test
 
-# tests: the measurement and model tests, every configuration's sign-off, then what stays open
+# tests: the measurement and model tests, every configuration's sign-off, then
+# what stays open. The configurations run side by side, because the drawn
+# cells' short runs fit beside the whole circuit's; each one's output is
+# printed whole as it ends.
 test: netlist rtl layout
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@status=0; jobs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== started signoff run $$config"; \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$config"; \
+	done; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; config=$${job#*:}; \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

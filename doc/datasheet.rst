@@ -48,22 +48,22 @@ every corner. The seed paper (A high speed 1000 fps CMOS image sensor with low n
 shutter pixels, section 4) traces its 2% pixel-to-pixel fixed-pattern noise to such a level and
 proposes a self-reset level in each pixel. Shorting FD to the amplifier output does not serve at
 every corner: M1 and M2 then sit as two diodes in series across BP, and at ss and -40 C the pixel
-settles at 19 nA with a gain of 1.04. A per-pixel level that works everywhere stores an offset
+settles at 14.5 nA with a gain of 1.01 (``make self-reset``, extracted pixel). A per-pixel level that works everywhere stores an offset
 instead, on a capacitor charged against the servo's reference and switched between AMP and FD.
 That costs four devices, a capacitor and two array lines in every pixel, and its switch adds
 capacitance to FD, which lowers the conversion gain, so it is not built.
 
-The pixel's gain spread was then to be cut by sizing. The kit's threshold mismatch of M2, the
-amplifier's load, sets most of it, and M2's gate is not on FD. With M2 and its eight copies in the
-servo at 0.42/1 um, as built, the spread of the gain from FD to the column (sigma over mean of 50
-mismatch samples) is 0.506% at tt, 0.421% at ss_cold and 0.516% at ff_hot (``signoff sim
-signoff/golden_column.toml pixel_dc`` at each corner, extracted leaves), against the seed paper's
-2%. With M2 and its copies at 0.525/1.25 um, the same W/L, the same bench gave 0.552, 0.510 and
-0.513% at tt, ss_cold and ff_hot. Each netlist draws its own 50 samples, which alone moves a spread
-by about 10%, and on one fixed set of 40 pixels (a scratch deck, see the design notes) the longer M2
-cut the spread from 0.73 to 0.61% at tt. But a longer M2 bends the amplifier's transfer, and the
-linearity at 1.6 V and -40 C read 1.035% against its 1% limit, so M2 stays at 0.42/1 um. The own
-row's 0.5% is missed (see the open items).
+The pixel's gain spread is cut by sizing instead. The kit's threshold mismatch of M2, the
+amplifier's load, sets most of it, and M2's gate is not on FD. M2 is therefore four separate
+0.42/1 um devices, two parallel pairs in series, with the lower pair in an n-well of its own on the
+middle node, and the servo's eight copies of M2 are drawn the same way. The stack has the W/L of
+one device at four times its area and nearly the same law, so A and the reset level stay. The
+spread of the gain from FD to the column (sigma over mean of 50 mismatch samples) is 0.375% at tt,
+0.422% at ss_cold and 0.346% at ff_hot (``signoff run signoff/golden_column.toml``, row
+pixel_gain_spread, extracted leaves), against 0.506, 0.421 and 0.516% with M2 as one 0.42/1 um
+device and the seed paper's 2%. A single longer M2 of the same W/L bends the amplifier's transfer
+more and fails the linearity at ss_cold (see the design notes). The stack costs 14 mV of the 1%
+range at ss_cold, 221 against 235 mV on the schematic.
 
 Pins
 ----
@@ -213,6 +213,20 @@ included. The first frame started 2 us after PD release reads within 0.39 mV of 
    Wake-up after PD release at ss_cold, the slowest corner: frame A starts as READY rises and is
    compared with frame B (``make figures``, the wakeup bench at ss_cold, extracted leaves).
 
+ADC input
+~~~~~~~~~
+
+VOUT is C3 (1 pF) with no buffer, so your ADC's sampling capacitor must track VOUT while SH is
+high and open its switch when SH falls, so that C3 and your capacitor hold one sample. An input
+that connects only after SH has fallen divides the held sample by C3 over C3 plus its own
+capacitance, and one that keeps its last sample adds a share of it to the next. The benches load
+VOUT with 0.5 pF behind a transmission gate on SH. The largest input that keeps the main function
+is 8 pF. At gain 8, the slowest setting, the main function reads 2.43% at ss_cold with 0.5 pF
+(``signoff run``) and 2.15% with 8 pF (``make adc-load``), both on the extracted leaves, and 8 pF
+also holds at ff_hot and at both cold crossings. At 16 pF the OTA no longer settles through the SH
+switch, and the main function reads 19.6% at ss, -40 C, 2.0 V. Values between 0.5 and 8 pF were
+run on the schematic alone, where the figure falls steadily as the input grows.
+
 Frame timing
 ------------
 
@@ -303,27 +317,27 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - source
    * - read noise at FD, gain 4, 105 C (estimate)
      - at most 400 uV
-     - 314.7 uV
+     - 307.5 uV
      - ff_hot
      - extracted leaves
    * - read noise from the model, 105 C (estimate)
      - at most 400 uV
-     - 312.3 uV
+     - 305.3 uV
      - ff_hot
      - model
    * - main function at typical, gains 2 and 4
      - at most 3%
-     - 0.98%
+     - 0.68%
      - tt, gain 4
      - extracted leaves
-   * - main function at every corner
+   * - main function at every corner, gains 2 and 4
      - at most 3%
-     - 1.27%
+     - 1.01%
      - ss_cold, gain 4
      - extracted leaves
    * - linearity over 200 mV at 1.6 V, ss, -40 C
      - at most 1%
-     - 0.62%
+     - 0.82%
      - ss_cold
      - extracted leaves
    * - linearity on the joined core (``signoff run signoff/gc_core.toml``)
@@ -338,27 +352,27 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - wake-up error, first CDS 2 us after PD release
      - at most 1 mV
-     - 0.39 mV
+     - 0.55 mV
      - ss_cold
      - extracted leaves
    * - power-down current, reference included
      - at most 300 nA
-     - 21.3 nA
+     - 22.0 nA
      - ff_hot
      - extracted leaves
    * - active current, column and reference
      - at most 60 uA
-     - 31.4 uA
+     - 31.3 uA
      - tt
      - extracted leaves
    * - model against transistors, FD-referred CDS gain
      - at most 2%
-     - 0.71%
-     - ff_hot, gain 4
+     - 0.73%
+     - ss_cold, gain 2
      - model and extracted leaves
-   * - phase margin of every feedback loop
+   * - phase margin of every feedback loop, gains 2, 4 and 8
      - at least 60 deg
-     - 69.6 deg
+     - 67.9 deg
      - ff_hot
      - extracted leaves
    * - reference start-up error
@@ -373,24 +387,69 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - Icarus
    * - sequencer setup and hold slack, route violations
      - at least 0 ns, 0
-     - 17.2 ns, 0.20 ns, 0
+     - 17.2 ns, 0.18 ns, 0
      -
      - OpenROAD
+   * - own row: main function at gain 8
+     - at most 3%
+     - 2.43%
+     - ss_cold
+     - extracted leaves
+   * - own row: main function at ff, -40 C, 2.0 V, gains 2, 4 and 8
+     - at most 3%
+     - 0.68%
+     - gain 8
+     - extracted leaves
+   * - own row: main function at ss, -40 C, 2.0 V, gains 2, 4 and 8
+     - at most 3%
+     - 2.02%
+     - gain 8
+     - extracted leaves
+   * - own row: main function with a 200 mV frame at gain 2, at ff and ss with -40 C and 2.0 V
+     - at most 3%
+     - 0.43%
+     - ss
+     - extracted leaves
+   * - own row: first row after PD or after another gain, against a settled row
+     - at most 1 mV
+     - 0.14 mV
+     - ff_hot
+     - extracted leaves
+   * - own row: the same at ff, -40 C, 2.0 V
+     - at most 1 mV
+     - 0.11 mV
+     -
+     - extracted leaves
+   * - own row: the same at ss, -40 C, 2.0 V
+     - at most 1 mV
+     - 0.06 mV
+     -
+     - extracted leaves
+   * - own row: read noise at FD, gain 8, 105 C (estimate)
+     - at most 400 uV
+     - 292.2 uV
+     - ff_hot
+     - extracted leaves
+   * - own row: phase margin at gain 8, reset and amplify phases
+     - at least 60 deg
+     - 71.2 deg
+     - ff_hot
+     - extracted leaves
+   * - own row: pixel gain spread, sigma over mean of 50 samples
+     - at most 0.5%
+     - 0.42%
+     - ss_cold
+     - extracted leaves
    * - own row: read noise at ff, 105 C, 1.6 V (estimate)
      - at most 400 uV
-     - 319.2 uV
+     - 311.4 uV
      - ff_hot, 1.6 V
      - extracted leaves
    * - own row: pixel range at ff, 105 C, 1.6 V
      - at least 160 mV
-     - 233 mV
+     - 239 mV
      - ff_hot, 1.6 V
      - extracted leaves
-   * - own row: pixel gain spread, sigma over mean of 50 samples
-     - at most 0.5%
-     - 0.516%, missed
-     - ff_hot
-     - extracted leaves (``signoff sim pixel_dc``)
    * - own row: lowest FD level over the frames
      - at least 0 mV
      - 335 mV
@@ -403,17 +462,22 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - own row: error of a 1 ms hold, referred to FD
      - at most 400 uV
-     - 69.9 uV
+     - 69.8 uV
      - ss_cold
      - extracted leaves
    * - stretch: read noise (estimate)
      - at most 300 uV
-     - 314.7 uV, missed
+     - 307.5 uV, missed
      - ff_hot
      - extracted leaves
    * - stretch: linear range at 1.6 V, ss, -40 C
      - at least 250 mV
-     - 234.4 mV, missed
+     - 218 mV, missed
+     - ss_cold
+     - extracted leaves
+   * - stretch: pixel gain spread
+     - at most 0.3%
+     - 0.42%, missed
      - ss_cold
      - extracted leaves
 
@@ -453,8 +517,9 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
      - at most 1%
      - 0.818% at ss_cold
 
-Both stretch rows are missed and gate nothing. The read noise misses 300 uV by 15 uV at ff_hot
-(see the noise below); the linear range is set by M1 leaving saturation at 1.6 V and -40 C.
+The three stretch rows are missed and gate nothing. The read noise misses 300 uV by 8 uV at
+ff_hot (see the noise below), the linear range is set by M1 leaving saturation at 1.6 V and
+-40 C, and the gain spread by the remaining mismatch of M1 and M2.
 
 Sensor figures
 --------------
@@ -668,8 +733,8 @@ build/gds.
 Open items
 ----------
 
-Both stretch rows are missed (read noise 314.7 uV against 300 uV, linear range 234.4 mV against
-250 mV) and gate nothing. The pixel gain spread misses its own row's 0.5% at tt and ff_hot (0.506
-and 0.516%), and its 0.3% stretch row at every corner. gc_bias is not drawn, so the reference
-start-up and every figure that includes the bias use its schematic. The row noise of a shared bias
-is not limited by the specification and stays at about a third of the column noise.
+The three stretch rows are missed and gate nothing: read noise 307.5 uV against 300 uV, linear
+range 218 mV against 250 mV, and pixel gain spread 0.42% against 0.3%. gc_bias is not drawn, so
+the reference start-up and every figure that includes the bias use its schematic. The row noise
+of a shared bias is not limited by the specification and stays at about a third of the column
+noise.

@@ -328,14 +328,23 @@ gain on its devices' thresholds. For the first design it put 0.79% on M2 and 0.1
    and ff_hot (signoff sim pixel_dc, 50 samples at each corner, schematic), with a smallest range
    of 201 mV at ss_cold. A fit of each sample's gain to its FD reset level puts under 0.07% of it
    on the reset-level spread of the bias (7 mV at ss_cold), and a servo input pair of four times
-   the area left the figure at 0.47% at ss_cold, so the bias is not what sets it. The extracted
-   figures are below.
+   the area left the figure at 0.47% at ss_cold, so the bias is not what sets it.
+
+The stack is built: M2 in the pixel and its eight copies in gc_bias are each four 0.42/1 devices,
+and the pixel draws the lower pair in an n-well of its own. On the extracted leaves the spread is
+0.375, 0.422 and 0.346% at tt, ss_cold and ff_hot (signoff run, row pixel_gain_spread, 50 samples
+at each corner), so the row is met. The linearity at ss_cold rose from 0.62 to 0.82% and the
+linear range from the linearity bench fell from 234 to 218 mV (signoff run, extracted leaves),
+while C_FD stayed at 7.13 fF at tt (signoff sim signoff/gc_core.toml sensor). The 0.3% stretch
+row stays missed. What is left at ss_cold is M1's share (0.16 to 0.25% in the scratch deck), which
+sits on FD, and M2's halved share, and a stack of nine devices would take linear range that the
+linearity row at ss_cold no longer has to give.
 
 The per-pixel self-reset level of the seed paper's section 4 was checked with the self-reset bench
 (``tb/self_reset.spice``, ``make self-reset``): the pixel with FD tied to AMP and BP on VDD, and a
 second copy driven at the level found for its small-signal gain. No row judges it.
 
-.. list-table:: Self-biased pixel, FD on AMP (make self-reset, extracted pixel)
+.. list-table:: Self-biased pixel, FD on AMP, with the stacked M2 (make self-reset, extracted pixel)
    :header-rows: 1
 
    * - corner
@@ -343,19 +352,19 @@ second copy driven at the level found for its small-signal gain. No row judges i
      - FD level
      - small-signal A
    * - tt
-     - 952 nA
-     - 707 mV
+     - 927 nA
+     - 709 mV
      - 1.56
    * - ss_cold
-     - 15.0 nA
-     - 615 mV
+     - 14.5 nA
+     - 617 mV
      - 1.01
    * - ff_hot
-     - 4.09 uA
-     - 830 mV
-     - 1.48
+     - 4.04 uA
+     - 833 mV
+     - 1.50
 
-At ss_cold the two diodes in series leave M1 and M2 in weak inversion at 15 nA, and A falls to
+At ss_cold the two diodes in series leave M1 and M2 in weak inversion at 14.5 nA, and A falls to
 1.01, so the short is no reset level at every corner and the reset level stays global.
 
 Column
@@ -439,30 +448,38 @@ group A of one unit and a group B of two, so C2 is one, two or four units.
   a gain for a well of its own). Each group now joins INN through a pfet_01v8_lvt (MAI 2/0.5,
   MBI 4/0.5, so both poles sit near 1.4 ns) and rests at VREF through a 1/0.5 lvt (MAR, MBR)
   while unused, so no row starts by moving charge onto a plate. With that change the main
-  function at ff, -40 C, 2.0 V is 0.39, 0.35 and 0.18% at gains 2, 4 and 8, and at ss, -40 C,
-  2.0 V 0.14, 0.25 and 0.95% (signoff sim chain, schematic).
+  function at ff, -40 C, 2.0 V is 0.45, 0.50 and 0.68% at gains 2, 4 and 8, at ss, -40 C, 2.0 V
+  0.66, 0.79 and 2.02%, and a 200 mV frame at gain 2 reads 0.21 and 0.43% at the two crossings
+  (signoff run, extracted leaves). The first row after PD or after each other gain reads within
+  0.14 mV of a settled row at every corner and both cold crossings (the same run).
 * The gain-change bench's first row after the first power-up read 12.9 mV off its settled twin
   at tt (signoff sim gain_change, schematic). The bench joined C_S and C_R while PD was still
   high, with the column unbiased and VRST not yet set, so that row's hold nodes differed from
   those that every later row starts from. The bench now joins them after the bias is up, with
   SEL high and S2 opening as SEL falls, as at a row's end. Every first row then reads within
   0.04 mV of its settled twin at tt, ss_cold, ff_hot and both cold crossings.
-* Gain 8 settles slowest. The amplify loop at gain 8 crosses over at 0.40 MHz at tt, against
-  0.72 MHz at gain 4 (signoff sim stability, schematic), and at ss_cold the output is still about
-  1% short of its 530 mV step when SH opens, so the main function at gain 8 reads 1.39% there
-  against 0.25% at gain 4 (signoff sim chain, schematic). That is inside the 3% limit, and no
-  change was made.
+* Gain 8 settles slowest and leaves the main function the least margin: 2.43% at ss_cold on the
+  extracted leaves, against 1.39% on the schematic and 1.01% at gain 4 (signoff run; signoff sim
+  chain, schematic). The amplify loop at gain 8 crosses over at 0.33 MHz at ss_cold against
+  0.59 MHz at gain 4 (signoff run, stability), because the feedback factor is about 0.1. In the
+  100 mV frame of that run the output is still falling by 1.2 mV per 0.1 us when SH opens, about
+  0.6% of its 454 mV step short, the signal-dependent SH step takes about 0.4% more, and the OTA's
+  finite gain about 0.2%. The rest is common to every gain (1.0% at gain 4). The row holds with
+  0.57% to spare, and no change was made. A faster OTA would need more current in both stages,
+  and the reset loop's phase margin (67.9 degrees at ff_hot) would carry the cost.
 
 ADC input
 ~~~~~~~~~
 
 Every whole-circuit bench loads VOUT with the column ADC's input: a 0.5 pF MIM capacitor behind a
 transmission gate that closes with SH, so that it tracks VOUT with C3 and opens with it. It sits on
-its own supply, so the macro's current rows do not count it. A larger input takes a smaller share
-of the SH switch's charge and the main function improves, at gain 8 and ss_cold 1.39, 1.22, 0.86
-and 0.64% for 0.5, 2, 4 and 8 pF. At 16 pF the OTA no longer settles through the SH switch and the
-main function misses at ss_cold (9.2%) and at ff, -40 C, 2.0 V (5.4%) (``make adc-load`` and
-scratch runs of the chain at gain 8, schematic).
+its own supply, so the macro's current rows do not count it. On the schematic a larger input took
+a smaller share of the SH switch's charge and the main function at gain 8 and ss_cold improved,
+1.39, 1.22, 0.86 and 0.64% for 0.5, 2, 4 and 8 pF (scratch runs of the chain at gain 8, not
+kept). On the extracted leaves 8 pF gives 2.15% at ss_cold, 0.69% at ff_hot, 0.51% at ff, -40 C,
+2.0 V and 0.56% at ss, -40 C, 2.0 V, and 16 pF misses at ss, -40 C, 2.0 V with 19.6%, where the
+OTA no longer settles through the SH switch (``make adc-load``). The datasheet gives 8 pF as the
+largest input.
 
 Sequencer
 ~~~~~~~~~
@@ -708,13 +725,20 @@ Planted faults
 Waveforms of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A whole dark and 100 mV frame at ff_hot, gain 4, on the extracted leaves (the chain bench's run in
-CI's `signoff run`) was read node by node: FD stays between 0.93 and 1.10 V, the hold nodes and
-the column within their rails, VBNH within 1.3 mV through the rows, and INN and OUT at or above
-0.96 V. One node dips below VSS: the amplifier output AMP, which floats once BP has fallen, is
-pulled to -46 mV when S2_N falls for the share and stays near there for about 1.2 us. AMP is no
-held node then (S1 and MS1D are off), and the only junction it can forward-bias is M2's n-well,
-by 46 mV, which passes well under 1 pA at 105 C, so nothing is done about it.
+A whole dark and 100 mV frame at gain 8, at ff_hot and at ss_cold, on the extracted leaves with the
+stacked M2 (a scratch copy of the chain bench that writes the inner nodes, not kept) was read node
+by node from the first frame's start. FD stays between 0.93 and 1.10 V at ff_hot and between 0.34
+and 0.47 V at ss_cold, the column and VOUT within their rails, and the held VBNH within 1.6 and
+4.5 mV through the rows. The hold nodes start from their power-up levels (up to 1.57 V at ss_cold)
+and follow the amplifier once S1 and S2 close. INN leaves VREF only at the row's edges: up by
+0.27 V at ss_cold when SEL rises and the column steps while S3 is closed, and down by 0.32 V at
+ff_hot when S3 closes at the row's end on an output of 0.72 V, and the OTA returns it within the
+PGA reset. At gain 8 the unused plates NA and NB follow OUT's steps through their units by up to
+0.2 V, and their rest switches return them to VREF within the row, so the first row at another
+gain starts from VREF (the gain-change rows). Two nodes dip below VSS at ff_hot when S2_N falls
+for the share: AMP, which floats once BP has fallen, to -40 mV, and M2MID, the lower pair's well,
+to -32 mV. AMP is no held node then (S1 and MS1D are off), and a junction forward-biased by 40 mV
+passes well under 1 pA at 105 C, so nothing is done about it.
 
 Datasheet figures
 -----------------
