@@ -28,31 +28,31 @@ C {lab_pin.sym} 20 -130 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
-T {input pair, 3 uA each, wide for gm/Id and 1/f noise} 90 -120 0 0 0.25 0.25 {}
+T {input pair, 4.5 uA each, wide for gm/Id and 1/f noise} 90 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M1 W=20 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l13 lab=N1}
 C {lab_pin.sym} 780 -100 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 820 -70 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 820 -100 0 1 {name=l16 lab=VSS}
-T {input pair, 3 uA each, wide for gm/Id and 1/f noise} 890 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 W=12 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 4.5 uA each, wide for gm/Id and 1/f noise} 890 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 W=18 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 420 130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l20 lab=VSS}
-T {tail 6 uA from VBN} 490 80 0 0 0.25 0.25 {}
+T {tail 9 uA from VBN, in two fingers: the gain-8 amplify loop settles in the track window at every corner} 490 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M6 W=40 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 1580 -300 0 0 {name=l22 lab=N1}
 C {lab_pin.sym} 1620 -330 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1620 -300 0 1 {name=l24 lab=VDD}
-T {second stage, wide for gm at 8 uA} 1690 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M7 W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second stage, wide for gm at 12 uA} 1690 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M7 W=24 L=2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 1 {name=l25 lab=OUT}
 C {lab_pin.sym} 1580 100 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 1620 130 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1620 100 0 1 {name=l28 lab=VSS}
-T {8 uA load from VBN, swings down to 0.4 V} 1690 80 0 0 0.25 0.25 {}
+T {12 uA load from VBN, in three fingers, swings down to 0.4 V} 1690 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=RZ W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -330 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 2600 -270 0 0 {name=l30 lab=NC}
