@@ -458,15 +458,21 @@ group A of one unit and a group B of two, so C2 is one, two or four units.
   those that every later row starts from. The bench now joins them after the bias is up, with
   SEL high and S2 opening as SEL falls, as at a row's end. Every first row then reads within
   0.04 mV of its settled twin at tt, ss_cold, ff_hot and both cold crossings.
-* Gain 8 settles slowest and leaves the main function the least margin: 2.43% at ss_cold on the
-  extracted leaves, against 1.39% on the schematic and 1.01% at gain 4 (signoff run; signoff sim
-  chain, schematic). The amplify loop at gain 8 crosses over at 0.33 MHz at ss_cold against
-  0.59 MHz at gain 4 (signoff run, stability), because the feedback factor is about 0.1. In the
-  100 mV frame of that run the output is still falling by 1.2 mV per 0.1 us when SH opens, about
-  0.6% of its 454 mV step short, the signal-dependent SH step takes about 0.4% more, and the OTA's
-  finite gain about 0.2%. The rest is common to every gain (1.0% at gain 4). The row holds with
-  0.57% to spare, and no change was made. A faster OTA would need more current in both stages,
-  and the reset loop's phase margin (67.9 degrees at ff_hot) would carry the cost.
+* Gain 8 settled too slowly. With the OTA's tail at 6 uA and its second stage at 8 uA, the main
+  function at gain 8 read 2.43% at ss_cold on the extracted leaves (signoff run), and 4.43% at
+  ff, 105 C, 2.0 V with high resistors and capacitors, a crossing of the passives that no row
+  reaches (signoff sim on tb/crossings.toml, extracted leaves). The amplify loop at gain 8 has a
+  feedback factor of about 0.1 and crossed over at 0.33 MHz at ss_cold, against 0.59 MHz at
+  gain 4 (signoff run, stability). In the 100 mV frame at ss_cold the output was still falling by
+  1.2 mV per 0.1 us when SH opened, about 0.6% of its 454 mV step short, the signal-dependent SH
+  step took about 0.4% more and the OTA's finite gain about 0.2%. At the hot crossing the input
+  pair's weak-inversion gm falls with temperature and the high resistors lower the bias current,
+  so the loop was slower still. The tail went to 9 uA and the second stage to 12 uA, by widening
+  M5 and M7. On the schematic the gain-8 figure fell from 1.39 to 0.67% at ss_cold and to 0.97%
+  at the hot crossing, the read noise at ff_hot rose from 317.8 to 320.5 uV, the active current
+  from 31.3 to 38.8 uA, and the PGA's worst phase margin rose to 83 degrees, because the second
+  stage's gm grew with its current (signoff sim chain, noise, active_current and stability,
+  schematic). Twice the first currents gave 0.54% and 0.45% but 326.4 uV.
 
 ADC input
 ~~~~~~~~~
