@@ -342,7 +342,7 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - linearity on the joined core (``signoff run signoff/gc_core.toml``)
      - at most 1%
-     - 0.82%
+     - 0.81%
      - ss_cold
      - extracted core
    * - linearity yield, 50 mismatch samples with 160 mV of range
@@ -507,7 +507,7 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
    * - gc_ota
      - phase margin in unity gain with 1.6 pF
      - at least 60 deg
-     - 70.4 deg at ff_hot
+     - 61.3 deg at ss_cold
    * - gc_sh
      - hold-step spread over 280 mV of input
      - at most 1 mV
@@ -515,7 +515,7 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
    * - gc_core
      - linearity over 200 mV at gain 4
      - at most 1%
-     - 0.818% at ss_cold
+     - 0.814% at ss_cold
 
 The three stretch rows are missed and gate nothing. The read noise misses 300 uV by 8 uV at
 ff_hot (see the noise below), the linear range is set by M1 leaving saturation at 1.6 V and

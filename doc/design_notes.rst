@@ -563,7 +563,9 @@ Matching
   (see the layout failures).
 * The OTA's input pair is one row of ten fingers, dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy, with N1
   and N2 on met2 buses of equal length, and its mirror load is dummy, M3 M4 M4 M3, dummy. CC is
-  four 19.25 um units, the kit's MIM generator stopping at 30 um.
+  four 19.25 um units, the kit's MIM generator stopping at 30 um. M5 (two 9 um fingers) and M7
+  (three 8 um fingers) sit right of the pair with their gate pads in its row, and the NMOS band's
+  tie ring reaches x = 33 um to hold them, short of the OUT strap.
 * gc_sink's MSRC and MCAS sit side by side in one row, and the held gate VBNH runs between the
   two switch clocks, whose opposite edges cancel on it.
 
@@ -604,9 +606,9 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_ota
      - phase margin in unity gain, 1.6 pF
      - at least 60 deg
-     - 70.4 deg at ff_hot
-     - 70.4 to 101.6 deg
-     - 295.9 fF
+     - 61.3 deg at ss_cold
+     - 61.3 to 90.5 deg
+     - 299.8 fF
    * - gc_sh
      - hold-step spread over 280 mV of input
      - at most 1 mV
@@ -616,9 +618,13 @@ configurations' own runs (signoff run signoff/CELL.toml, extracted).
    * - gc_core
      - linearity over 200 mV, gain 4
      - at most 1%
-     - 0.818% at ss_cold
+     - 0.814% at ss_cold
      - ss_cold only
-     - 920.7 fF
+     - 924.5 fF
+
+gc_ota's worst phase margin is the schematic's own: 61.3 deg at ss_cold with and without the
+extraction (signoff sim signoff/gc_ota.toml loop --corner ss_cold, and again with --schematic). It
+was 70.4 deg, at ff_hot, before the tail and the second stage were raised to 9 and 12 uA.
 
 gc_pgacap is 48 x 74 um. C1/C2 falls short of the gain at every gain and corner:
 
@@ -650,16 +656,17 @@ INN's port line (0.015 fF). Each C1 unit reads 9.470 fF beside the kit's device,
 carry 0.32 and 0.68 fF to OUT beyond their units' own.
 
 gc_core's LVS compares the flattened layout with build/netlist/gc_core.spice, the leaves' netlists
-followed by spice/gc_core.spice. Its wiring adds about 153 fF to the leaves' own 768 fF, of which
+followed by spice/gc_core.spice. Its wiring adds about 153 fF to the leaves' own 772 fF, of which
 COL takes 6.0 fF and INN 0.5 fF. The coupling from INN to OUT grows by 0.002 fF, to 9.587 fF with
 F's own, and that from INN to COL not at all.
 Magic extracts about 9 fF between the plates of every MIM unit beside the kit's device, so C1 and
 C2 read 4.7% high and the OTA's compensation 4.6% high; the ratios are unchanged.
 
-With the pixel's load drawn as its stack of four devices, gc_core's linearity is 0.818% at ss_cold,
-against 0.641% with the single M2. The core's schematic gives 0.830% (signoff sim
+With the pixel's load drawn as its stack of four devices, gc_core's linearity was 0.818% at
+ss_cold, against 0.641% with the single M2. The core's schematic gave 0.830% (signoff sim
 signoff/gc_core.toml linearity --corner ss_cold --schematic), so the rise comes with the stack and
-not with its drawing. FD reads 7.13 fF at tt on the extracted core with either load, 0.87 fC over
+not with its drawing. With the OTA's tail and second stage at 9 and 12 uA it is 0.814%, and 0.829%
+on the schematic. FD reads 7.13 fF at tt on the extracted core with either load, 0.87 fC over
 121.96 mV against 121.97 mV (signoff sim signoff/gc_core.toml sensor --corner tt).
 
 Layout failures

@@ -83,11 +83,11 @@ via via1 2.8 51.32
 rect met2 2.55 51.07 3.05 66.5
 
 # place the NMOS band: input pair, M5 and M7 with gate pads in one row
-ring 0.8 59.6 30.0 77.0 psd psc
+ring 0.8 59.6 33.0 77.0 psd psc
 rect met1 0 76.2 30.0 78.2
 device pair 10.0 70.495 0 sky130_fd_pr__nfet_01v8 w 5 l 1 nf 10 guard 0 topc 1 botc 0
-device m5 19.0 66.995 0 sky130_fd_pr__nfet_01v8 w 12 l 2 nf 1 guard 0 topc 1 botc 0
-device m7 23.8 68.995 0 sky130_fd_pr__nfet_01v8 w 8 l 2 nf 2 guard 0 topc 1 botc 0
+device m5 20.145 68.495 0 sky130_fd_pr__nfet_01v8 w 9 l 2 nf 2 guard 0 topc 1 botc 0
+device m7 27.235 68.995 0 sky130_fd_pr__nfet_01v8 w 8 l 2 nf 3 guard 0 topc 1 botc 0
 
 # Wire the pair fingers, from the left dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy,
 # for a common centroid in x. The dummies are shorted to TAIL.
@@ -100,10 +100,10 @@ strip 16.45 72.8 73.23
 rect met1 16.2 73.0 16.565 73.23
 
 # join the drains on buses of equal length, N1 leaving right and N2 left
-rect met2 3.3 66.9 18.1 67.4
+rect met2 3.3 66.9 20.395 67.4
 rect met2 2.55 66.0 14.12 66.5
 rect met2 5.88 65.1 17.45 65.6
-via via1 17.855 67.15
+via via1 20.145 67.15
 
 # take the pair gates up to INP and INN
 foreach x {5.485 6.775 13.225 14.515} {
@@ -119,13 +119,15 @@ rect met2 7.815 75.4 12.185 75.9
 rect met2 9.75 75.4 10.25 78.2
 
 # put the M5 and M7 gates on VBN and their sources on the ring
-rect met1 18.02 73.0 25.925 73.23
+rect met1 18.02 73.0 30.505 73.23
 rect met1 18.85 73.0 19.15 74.1
 via via1 19.0 73.85
 rect met2 0 73.6 19.25 74.1
-foreach x {20.145 21.51 26.09} {strip $x 60.0 65.0}
-via via1 23.8 69.0
-rect met2 23.55 68.75 45.0 69.25
+foreach x {17.855 22.435 23.8 28.38} {strip $x 60.0 65.0}
+
+# take M7's two drain strips to the OUT strap
+foreach x {26.09 30.67} {via via1 $x 69.0}
+rect met2 25.84 68.75 45.0 69.25
 
 # label the ports in the schematic's order
 set index 0

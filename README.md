@@ -51,7 +51,7 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 | main function at typical (gains 2 and 4) | at most 3% | 0.68% | tt, gain 4 | extracted leaves |
 | main function at every corner | at most 3% | 1.01% | ss_cold, gain 4 | extracted leaves |
 | linearity over 200 mV at 1.6 V, ss, -40 C | at most 1% | 0.82% | ss_cold | extracted leaves |
-| linearity on the joined core | at most 1% | 0.82% | ss_cold | extracted core |
+| linearity on the joined core | at most 1% | 0.81% | ss_cold | extracted core |
 | linearity yield, 50 mismatch samples | at least 48 of 50 | 50 of 50 | ss_cold | extracted leaves |
 | wake-up error | at most 1 mV | 0.55 mV | ss_cold | extracted leaves |
 | power-down current | at most 300 nA | 22.0 nA | ff_hot | extracted leaves |
