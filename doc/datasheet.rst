@@ -205,8 +205,9 @@ Power-up and power-down
 
 Hold PD high until both supplies are valid, then release it, and start a frame only once READY is
 high. After a supply ramp with PD low the sequencer's flip-flops hold arbitrary values, so READY
-means nothing until a PD pulse. In power-down the column draws at most 21.3 nA, the reference
-included. The first frame started 2 us after PD release reads within 0.39 mV of a settled one.
+means nothing until a PD pulse. In power-down the column draws at most 22.1 nA, the reference
+included. The first frame started 2 us after PD release reads within 0.41 mV of a settled one
+(signoff run, extracted leaves).
 
 .. figure:: wakeup.png
 
@@ -221,11 +222,11 @@ high and open its switch when SH falls, so that C3 and your capacitor hold one s
 that connects only after SH has fallen divides the held sample by C3 over C3 plus its own
 capacitance, and one that keeps its last sample adds a share of it to the next. The benches load
 VOUT with 0.5 pF behind a transmission gate on SH. The largest input that keeps the main function
-is 8 pF. At gain 8, the slowest setting, the main function reads 2.43% at ss_cold with 0.5 pF
-(``signoff run``) and 2.15% with 8 pF (``make adc-load``), both on the extracted leaves, and 8 pF
+is 8 pF. At gain 8, the slowest setting, the main function reads 1.42% at ss_cold with 0.5 pF
+(``signoff run``) and 1.55% with 8 pF (``make adc-load``), both on the extracted leaves, and 8 pF
 also holds at ff_hot and at both cold crossings. At 16 pF the OTA no longer settles through the SH
-switch, and the main function reads 19.6% at ss, -40 C, 2.0 V. Values between 0.5 and 8 pF were
-run on the schematic alone, where the figure falls steadily as the input grows.
+switch in time, and the main function reads 3.58% at ss_cold. Values between 0.5 and 8 pF were run
+on the schematic alone.
 
 Frame timing
 ------------
@@ -317,22 +318,22 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - source
    * - read noise at FD, gain 4, 105 C (estimate)
      - at most 400 uV
-     - 307.5 uV
+     - 309.4 uV
      - ff_hot
      - extracted leaves
    * - read noise from the model, 105 C (estimate)
      - at most 400 uV
-     - 305.3 uV
+     - 307.1 uV
      - ff_hot
      - model
    * - main function at typical, gains 2 and 4
      - at most 3%
-     - 0.68%
+     - 0.67%
      - tt, gain 4
      - extracted leaves
    * - main function at every corner, gains 2 and 4
      - at most 3%
-     - 1.01%
+     - 1.04%
      - ss_cold, gain 4
      - extracted leaves
    * - linearity over 200 mV at 1.6 V, ss, -40 C
@@ -352,22 +353,22 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - wake-up error, first CDS 2 us after PD release
      - at most 1 mV
-     - 0.55 mV
+     - 0.41 mV
      - ss_cold
      - extracted leaves
    * - power-down current, reference included
      - at most 300 nA
-     - 22.0 nA
+     - 22.1 nA
      - ff_hot
      - extracted leaves
    * - active current, column and reference
      - at most 60 uA
-     - 31.3 uA
+     - 38.9 uA
      - tt
      - extracted leaves
    * - model against transistors, FD-referred CDS gain
      - at most 2%
-     - 0.73%
+     - 0.61%
      - ss_cold, gain 2
      - model and extracted leaves
    * - phase margin of every feedback loop, gains 2, 4 and 8
@@ -392,47 +393,47 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - OpenROAD
    * - own row: main function at gain 8
      - at most 3%
-     - 2.43%
+     - 1.42%
      - ss_cold
      - extracted leaves
    * - own row: main function at ff, -40 C, 2.0 V, gains 2, 4 and 8
      - at most 3%
-     - 0.68%
+     - 0.58%
      - gain 8
      - extracted leaves
    * - own row: main function at ss, -40 C, 2.0 V, gains 2, 4 and 8
      - at most 3%
-     - 2.02%
+     - 1.17%
      - gain 8
      - extracted leaves
    * - own row: main function with a 200 mV frame at gain 2, at ff and ss with -40 C and 2.0 V
      - at most 3%
-     - 0.43%
+     - 0.50%
      - ss
      - extracted leaves
    * - own row: first row after PD or after another gain, against a settled row
      - at most 1 mV
-     - 0.14 mV
+     - 0.17 mV
      - ff_hot
      - extracted leaves
    * - own row: the same at ff, -40 C, 2.0 V
      - at most 1 mV
-     - 0.11 mV
+     - 0.13 mV
      -
      - extracted leaves
    * - own row: the same at ss, -40 C, 2.0 V
      - at most 1 mV
-     - 0.06 mV
+     - 0.08 mV
      -
      - extracted leaves
    * - own row: read noise at FD, gain 8, 105 C (estimate)
      - at most 400 uV
-     - 292.2 uV
+     - 293.1 uV
      - ff_hot
      - extracted leaves
    * - own row: phase margin at gain 8, reset and amplify phases
      - at least 60 deg
-     - 71.2 deg
+     - 81.2 deg
      - ff_hot
      - extracted leaves
    * - own row: pixel gain spread, sigma over mean of 50 samples
@@ -442,13 +443,18 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - own row: read noise at ff, 105 C, 1.6 V (estimate)
      - at most 400 uV
-     - 311.4 uV
+     - 312.3 uV
      - ff_hot, 1.6 V
      - extracted leaves
    * - own row: pixel range at ff, 105 C, 1.6 V
      - at least 160 mV
      - 239 mV
      - ff_hot, 1.6 V
+     - extracted leaves
+   * - own row: pixel range at ff, -40 C, 2.0 V
+     - at least 160 mV
+     - 163 mV
+     - ff_hot, -40 C
      - extracted leaves
    * - own row: lowest FD level over the frames
      - at least 0 mV
@@ -467,7 +473,7 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - extracted leaves
    * - stretch: read noise (estimate)
      - at most 300 uV
-     - 307.5 uV, missed
+     - 309.4 uV, missed
      - ff_hot
      - extracted leaves
    * - stretch: linear range at 1.6 V, ss, -40 C
@@ -517,9 +523,78 @@ Each drawn cell also has its own row, judged on that cell's extraction alone by
      - at most 1%
      - 0.814% at ss_cold
 
-The three stretch rows are missed and gate nothing. The read noise misses 300 uV by 8 uV at
+The three stretch rows are missed and gate nothing. The read noise misses 300 uV by 9 uV at
 ff_hot (see the noise below), the linear range is set by M1 leaving saturation at 1.6 V and
 -40 C, and the gain spread by the remaining mismatch of M1 and M2.
+
+Crossings
+~~~~~~~~~
+
+The operating conditions allow crossings that the three corners do not reach: ss and ff at -40 C
+and 2.0 V, ff at 105 C and 1.6 V, and the passives swapped against the transistors. The table
+gives each row's figure there, from ``make crossings`` on the extracted leaves with gc_bias as its
+schematic. Own rows in signoff/golden_column.toml hold the main function and the gain change at
+both cold crossings and the pixel's range at both ff crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss, -40 C, 2.0 V
+     - ff, -40 C, 2.0 V
+     - ff, 105 C, 1.6 V
+     - ss, -40 C, 1.6 V, low passives
+     - ff, 105 C, 2.0 V, high passives
+   * - read noise at FD, gain 4 (uV)
+     - at most 400
+     - 205.6
+     - 222.8
+     - 312.3
+     - 243.3
+     - 267.5
+   * - main function at gains 2, 4 and 8 (%)
+     - at most 3
+     - 0.78, 0.83, 1.17
+     - 0.45, 0.50, 0.58
+     - 0.52, 0.58, 0.75
+     - 0.50, 0.55, 0.68
+     - 0.69, 0.80, 1.82
+   * - first row after PD or a gain change (mV)
+     - at most 1
+     - 0.08
+     - 0.13
+     - 0.20
+     - 0.12
+     - 0.10
+   * - wake-up error (mV)
+     - at most 1
+     - 0.45
+     - 0.21
+     - 0.24
+     - 0.14
+     - 0.93
+   * - pixel range (mV)
+     - at least 160
+     - 349
+     - 163
+     - 239
+     - 197
+     - 275
+   * - phase margin, every loop (deg)
+     - at least 60
+     - 78.0
+     - 68.8
+     - 69.6
+     - 75.0
+     - 74.2
+   * - power-down current (nA)
+     - at most 300
+     - 5.1
+     - 4.7
+     - 51.8
+     - 5.1
+     - 21.9
 
 Sensor figures
 --------------
@@ -543,6 +618,12 @@ noise. The BP current is M1's current while BP is high: at the dark frame's rese
 is the charge that BP delivers in one frame times 1000. The array figures are 65536 pixels times
 the pixel's current, settled at the 300 mV frame, and at its peak as BP rises and the amplifier
 charges C_S and C_R.
+
+At gain 8 the noise bench runs a second time. The PGA's own terms are then referred to FD through
+twice the gain, so the read noise falls to 12.7 e- at ff_hot against 13.4 e- at gain 4. The output
+swing of 0.7 V then holds only about 135 mV at FD, so the full well within the swing falls to about
+6000 e- (5752 e- at ff_hot). Use gain 8 for dark scenes and gain 4 or 2 where the full well
+matters.
 
 .. include:: sensor.rst
 
@@ -587,40 +668,41 @@ the power that this removes is the row noise. The rest is the column's own noise
      - ss_cold
      - ff_hot
    * - read noise at FD (uV)
-     - 305.3
-     - 299.2
-     - 314.7
+     - 299.4
+     - 292.2
+     - 309.4
    * - column noise at FD (uV)
-     - 290.1
-     - 286.1
-     - 296.6
+     - 286.0
+     - 280.9
+     - 293.3
    * - row noise at FD, from the bias lines (uV)
-     - 95.4
-     - 87.6
-     - 105.0
+     - 88.7
+     - 80.5
+     - 98.5
    * - row noise's share of the read-noise power
-     - 9.8%
-     - 8.6%
-     - 11.1%
+     - 8.8%
+     - 7.6%
+     - 10.1%
    * - at FD per nV/rtHz of white noise on VREF (uV)
-     - 3.94
-     - 3.71
-     - 4.25
+     - 4.44
+     - 4.23
+     - 4.73
    * - at FD per nV/rtHz of white noise on VDD (uV)
-     - 4.58
-     - 4.37
+     - 4.59
+     - 4.40
      - 4.90
 
 The row noise is the bias's noise on VBN, which also biases the OTA and is not held there, and on
 VBNC, the sink's cascode gate, which is not held because a held cascode gate takes the column's
-swing through its gate-drain capacitance. Of the 105 uV at ff_hot, VBN carries about 77 uV and
-VBNC about 71 uV (a scratch run of the noise bench with one line held at a time). The row noise
+swing through its gate-drain capacitance. Of the 105 uV that the OTA's first currents gave at
+ff_hot, VBN carried about 77 uV and VBNC about 71 uV (a scratch run of the noise bench with one line
+held at a time). The row noise
 appears only where one gc_bias feeds many columns. If each column has its own gc_bias the same
 noise is random from column to column and belongs to the column noise.
 
 In the bench VREF and the supplies are noiseless, so their share is yours to add. The last two
 rows give the rms at FD for a white noise density on VREF or VDD over the .noise band (100 kHz to
-10 GHz). For example 10 nV/rtHz of broadband noise on VREF adds about 42 uV rms at FD at ff_hot,
+10 GHz). For example 10 nV/rtHz of broadband noise on VREF adds about 47 uV rms at FD at ff_hot,
 so bypass VREF at the array's edge and keep the supply's broadband noise low.
 
 Photodiode window
@@ -733,7 +815,7 @@ build/gds.
 Open items
 ----------
 
-The three stretch rows are missed and gate nothing: read noise 307.5 uV against 300 uV, linear
+The three stretch rows are missed and gate nothing: read noise 309.4 uV against 300 uV, linear
 range 218 mV against 250 mV, and pixel gain spread 0.42% against 0.3%. gc_bias is not drawn, so
 the reference start-up and every figure that includes the bias use its schematic. The row noise
 of a shared bias is not limited by the specification and stays at about a third of the column

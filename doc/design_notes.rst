@@ -98,14 +98,12 @@ Crossings
 ---------
 
 The specification's ranges allow crossings that its three corners do not reach. Each block's
-shortest bench ran once, outside CI, at four of them: ss at -40 C and 2.0 V, ff at 105 C and 1.6 V,
-and the passives against the transistors (ss at -40 C and 1.6 V with low resistors and capacitors,
-ff at 105 C and 2.0 V with high ones). ``make crossings`` runs them from the configuration
-tb/crossings.toml. The table gives the run on the final design, with the drawn leaves extracted
-and gc_bias as its schematic (make crossings, extracted); the pixel_dc mismatch line is its 50
-samples at ff, 105 C and 1.6 V. The read noise on the schematic at the same crossings was 213.7,
-329.7, 255.9 and 279.6 uV, and 306.8 to 325.1 uV at the three corners at 105 C (signoff sim noise
---schematic), all under 360 uV.
+shortest bench ran once, outside CI, at five of them: ss at -40 C and 2.0 V, ff at -40 C and
+2.0 V, ff at 105 C and 1.6 V, and the passives against the transistors (ss at -40 C and 1.6 V with
+low resistors and capacitors, ff at 105 C and 2.0 V with high ones). ``make crossings`` runs them
+from the configuration tb/crossings.toml. The table gives the run on the present design, with the
+drawn leaves extracted and gc_bias as its schematic (make crossings, extracted); the pixel_dc
+mismatch line is its 50 samples at ff, 105 C and 1.6 V.
 
 .. list-table:: Crossings (make crossings, extracted)
    :header-rows: 1
@@ -113,71 +111,98 @@ samples at ff, 105 C and 1.6 V. The read noise on the schematic at the same cros
    * - bench, figure
      - limit
      - ss, -40 C, 2.0 V
+     - ff, -40 C, 2.0 V
      - ff, 105 C, 1.6 V
      - ss, -40 C, 1.6 V, low passives
      - ff, 105 C, 2.0 V, high passives
    * - noise, read_noise_uv
-     - 400 (360 on the schematic)
-     - 208.8
-     - 319.2
-     - 248.5
-     - 272.6
+     - at most 400
+     - 205.6
+     - 222.8
+     - 312.3
+     - 243.3
+     - 267.5
    * - pixel_dc, range_mv
      - at least 160
-     - 409
-     - 233 (201 to 257 over 50 samples)
-     - 209
-     - 267
+     - 349
+     - 163
+     - 239 (225 to 267 over 50 samples)
+     - 197
+     - 275
    * - stability, phase_margin_deg
      - at least 60
-     - 79.1
-     - 71.2
-     - 76.3
-     - 75.5
+     - 78.0
+     - 68.8
+     - 69.6
+     - 75.0
+     - 74.2
    * - startup, iref_error_pct
      - at most 1
-     - 0.0057
+     - 0.0055
+     - 0.0011
      - 0.0035
      - 0.0011
      - 0.027
    * - pd_current, idd_na
      - at most 300
-     - 4.9
-     - 20.1
-     - 4.9
-     - 21.2
+     - 5.1
+     - 4.7
+     - 51.8
+     - 5.1
+     - 21.9
    * - wakeup, error_mv
      - at most 1
-     - 0.44
-     - 0.23
+     - 0.45
+     - 0.21
+     - 0.24
+     - 0.14
+     - 0.93
+   * - gain_change, error_mv
+     - at most 1
+     - 0.08
      - 0.13
-     - 0.86
-   * - chain, gain_error_pct, gains 2 and 4
+     - 0.20
+     - 0.12
+     - 0.10
+   * - chain, gain_error_pct, gains 2, 4 and 8
      - at most 3
-     - 0.91, 1.08
-     - 0.83, 0.92
-     - 0.77, 0.83
-     - 0.97, 1.32
+     - 0.78, 0.83, 1.17
+     - 0.45, 0.50, 0.58
+     - 0.52, 0.58, 0.75
+     - 0.50, 0.55, 0.68
+     - 0.69, 0.80, 1.82
    * - chain, fd_min_mv
      - at least 0
      - 721
+     - 737
      - 544
      - 314
      - 959
    * - chain, fd_dark_shift_mv
      - at most 5
      - 0.48
-     - 0.29
+     - 1.57
+     - 0.30
      - 0.83
-     - 0.36
+     - 0.37
 
-Every block works at every crossing and keeps more than 5% of margin to its row, so no crossing
-needed a mend of the circuit. Two crossings are kept as own rows in signoff/golden_column.toml
-because the locked corners do not reach them: the pixel's range and the read noise at ff, 105 C
-and 1.6 V. The wake-up error at ff with high passives, 0.86 mV, keeps 14%. The stability bench
+Every block works at every crossing. Two figures keep little margin. The pixel's range at ff,
+-40 C and 2.0 V is 163 mV against 160 mV, because the fast cold amplifier sits closest to the
+triode edge there, and the wake-up error at ff with high passives is 0.93 mV against 1 mV. The
+locked corners do not reach either crossing of the transistors, so the pixel's range at both ff
+crossings and the read noise at ff, 105 C and 1.6 V are own rows in signoff/golden_column.toml,
+as are the main function and the gain change at both cold crossings. The passives' crossings
+cannot be own rows, because a row runs at the locked corners, whose passives follow the
+transistors. The main function at gain 8 with high passives read 4.43% before the OTA's currents
+were raised (see the gain bank below) and reads 1.82% now.
+
+The power-down current at ff, 105 C and 1.6 V is 51.8 nA, against 21.9 nA at 2.0 V. In that run
+the largest leakers are the SH switch's PMOS (27 nA) and the four fingers of the OTA's output
+load (6.9 nA each), which leak between VDD and the unbiased OTA output. That output rises to
+1.48 V in power-down (a scratch copy of the bench with the devices' currents printed). The figure
+keeps 83% of its limit, and the wake-up row covers the first row after it. The stability bench
 itself failed at ss with low passives on its first run (see the column notes), and its mend, an
-option of the deck, runs at every corner. The passives' crossings cannot be own rows, because a
-row runs at the locked corners, whose passives follow the transistors.
+option of the deck, runs at every corner.
 
 The linearity bench's largest frame, 300 mV, takes FD lowest: 444, 156 and 744 mV at tt, ss_cold
 and ff_hot (signoff sim linearity, extracted), so FD stays above VSS through the whole range.
@@ -447,11 +472,12 @@ group A of one unit and a group B of two, so C2 is one, two or four units.
   pfet_01v8_lvt of the same size with its body at VDD (2.7 kOhm with its body at VREF, too small
   a gain for a well of its own). Each group now joins INN through a pfet_01v8_lvt (MAI 2/0.5,
   MBI 4/0.5, so both poles sit near 1.4 ns) and rests at VREF through a 1/0.5 lvt (MAR, MBR)
-  while unused, so no row starts by moving charge onto a plate. With that change the main
-  function at ff, -40 C, 2.0 V is 0.45, 0.50 and 0.68% at gains 2, 4 and 8, at ss, -40 C, 2.0 V
-  0.66, 0.79 and 2.02%, and a 200 mV frame at gain 2 reads 0.21 and 0.43% at the two crossings
-  (signoff run, extracted leaves). The first row after PD or after each other gain reads within
-  0.14 mV of a settled row at every corner and both cold crossings (the same run).
+  while unused, so no row starts by moving charge onto a plate. With that change and the OTA's
+  present currents (the last bullet) the main function at ff, -40 C, 2.0 V is 0.45, 0.50 and
+  0.58% at gains 2, 4 and 8, at ss, -40 C, 2.0 V 0.78, 0.83 and 1.17%, and a 200 mV frame at
+  gain 2 reads 0.22 and 0.50% at the two crossings (signoff run, extracted leaves). The first row
+  after PD or after each other gain reads within 0.17 mV of a settled row at every corner and both
+  cold crossings (the same run).
 * The gain-change bench's first row after the first power-up read 12.9 mV off its settled twin
   at tt (signoff sim gain_change, schematic). The bench joined C_S and C_R while PD was still
   high, with the column unbiased and VRST not yet set, so that row's hold nodes differed from
@@ -472,7 +498,10 @@ group A of one unit and a group B of two, so C2 is one, two or four units.
   at the hot crossing, the read noise at ff_hot rose from 317.8 to 320.5 uV, the active current
   from 31.3 to 38.8 uA, and the PGA's worst phase margin rose to 83 degrees, because the second
   stage's gm grew with its current (signoff sim chain, noise, active_current and stability,
-  schematic). Twice the first currents gave 0.54% and 0.45% but 326.4 uV.
+  schematic). Twice the first currents gave 0.54% and 0.45% but 326.4 uV. With M5 and M7 drawn
+  at their new widths, the extracted leaves give 1.42% at gain 8 and ss_cold, 309.4 uV of read
+  noise at ff_hot, 38.9 uA and a worst phase margin of 67.9 degrees, the servo's (signoff run),
+  and 1.82% at the hot crossing with high passives (make crossings, extracted).
 
 ADC input
 ~~~~~~~~~
@@ -482,10 +511,11 @@ transmission gate that closes with SH, so that it tracks VOUT with C3 and opens 
 its own supply, so the macro's current rows do not count it. On the schematic a larger input took
 a smaller share of the SH switch's charge and the main function at gain 8 and ss_cold improved,
 1.39, 1.22, 0.86 and 0.64% for 0.5, 2, 4 and 8 pF (scratch runs of the chain at gain 8, not
-kept). On the extracted leaves 8 pF gives 2.15% at ss_cold, 0.69% at ff_hot, 0.51% at ff, -40 C,
-2.0 V and 0.56% at ss, -40 C, 2.0 V, and 16 pF misses at ss, -40 C, 2.0 V with 19.6%, where the
-OTA no longer settles through the SH switch (``make adc-load``). The datasheet gives 8 pF as the
-largest input.
+kept, with the OTA's first currents). On the extracted leaves with the OTA's present currents,
+8 pF gives 1.55% at ss_cold, 0.61% at ff_hot, 0.58% at ff, -40 C, 2.0 V and 0.93% at ss, -40 C,
+2.0 V, and 16 pF misses at ss_cold with 3.58%, where the OTA no longer settles through the SH
+switch (``make adc-load``). With the OTA's first currents, 8 pF gave 2.15% at ss_cold and 16 pF
+19.6% at ss, -40 C, 2.0 V in the same target. The datasheet gives 8 pF as the largest input.
 
 Sequencer
 ~~~~~~~~~
@@ -801,9 +831,9 @@ Photodiode window
 
 FD's reset level follows M1's threshold: the servo holds the amplifier's reset output near M2's
 threshold, and M1 is a pfet_01v8 with its source at BP. At ss_cold and 1.6 V the reset level is
-425 mV and the lowest FD at full scale 192 mV (make sensor), so a pinned photodiode with a 300 mV
+425 mV and the lowest FD at full scale 208 mV (make sensor), so a pinned photodiode with a 300 mV
 transfer margin cannot be served at full scale there; at tt the highest pinning voltage served is
-176 mV and at ff_hot 488 mV. Nothing in the macro is changed for it. A pixel amplifier with its
+180 mV and at ff_hot 478 mV. Nothing in the macro is changed for it. A pixel amplifier with its
 reset level set higher would need M1's threshold lower in the pixel and in the servo's replica
 alike (the planted fault m1_low_threshold changes the pixel alone), which moves every headroom
 figure above and is not done. The datasheet states the window at every corner and crossing.

@@ -46,39 +46,53 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| read noise at FD, gain 4, 105 C | at most 400 uV | 307.5 uV | ff_hot | extracted leaves |
-| read noise from the model | at most 400 uV | 305.3 uV | ff_hot | model, extracted leaves |
-| main function at typical (gains 2 and 4) | at most 3% | 0.68% | tt, gain 4 | extracted leaves |
-| main function at every corner | at most 3% | 1.01% | ss_cold, gain 4 | extracted leaves |
+| read noise at FD, gain 4, 105 C | at most 400 uV | 309.4 uV | ff_hot | extracted leaves |
+| read noise from the model | at most 400 uV | 307.1 uV | ff_hot | model, extracted leaves |
+| main function at typical (gains 2 and 4) | at most 3% | 0.67% | tt, gain 4 | extracted leaves |
+| main function at every corner | at most 3% | 1.04% | ss_cold, gain 4 | extracted leaves |
 | linearity over 200 mV at 1.6 V, ss, -40 C | at most 1% | 0.82% | ss_cold | extracted leaves |
 | linearity on the joined core | at most 1% | 0.81% | ss_cold | extracted core |
 | linearity yield, 50 mismatch samples | at least 48 of 50 | 50 of 50 | ss_cold | extracted leaves |
-| wake-up error | at most 1 mV | 0.55 mV | ss_cold | extracted leaves |
-| power-down current | at most 300 nA | 22.0 nA | ff_hot | extracted leaves |
-| active current | at most 60 uA | 31.3 uA | tt | extracted leaves |
-| model against transistors, CDS gain | at most 2% | 0.73% | ss_cold, gain 2 | model, extracted leaves |
+| wake-up error | at most 1 mV | 0.41 mV | ss_cold | extracted leaves |
+| power-down current | at most 300 nA | 22.1 nA | ff_hot | extracted leaves |
+| active current | at most 60 uA | 38.9 uA | tt | extracted leaves |
+| model against transistors, CDS gain | at most 2% | 0.61% | ss_cold, gain 2 | model, extracted leaves |
 | phase margin, every loop | at least 60 deg | 67.9 deg | ff_hot | extracted leaves |
 | reference start-up error | at most 1% | 0.07% | ss_cold | schematic (gc_bias) |
 | sequencer bench mismatches, unknown outputs | 0 | 0, 0 | | Icarus |
 | sequencer setup and hold slack, route violations | at least 0 ns, 0 | 17.2 ns, 0.18 ns, 0 | | OpenROAD |
-| own row: main function at gain 8 | at most 3% | 2.43% | ss_cold | extracted leaves |
-| own row: main function at ff, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 0.68% | gain 8 | extracted leaves |
-| own row: main function at ss, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 2.02% | gain 8 | extracted leaves |
-| own row: main function, 200 mV frame at gain 2, both cold crossings | at most 3% | 0.43% | ss, -40 C, 2.0 V | extracted leaves |
-| own row: first row after PD or a gain change | at most 1 mV | 0.14 mV | ff_hot | extracted leaves |
-| own row: the same at ff, -40 C, 2.0 V | at most 1 mV | 0.11 mV | | extracted leaves |
-| own row: the same at ss, -40 C, 2.0 V | at most 1 mV | 0.06 mV | | extracted leaves |
-| own row: read noise at FD, gain 8, 105 C | at most 400 uV | 292.2 uV | ff_hot | extracted leaves |
-| own row: phase margin at gain 8 | at least 60 deg | 71.2 deg | ff_hot | extracted leaves |
+| own row: main function at gain 8 | at most 3% | 1.42% | ss_cold | extracted leaves |
+| own row: main function at ff, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 0.58% | gain 8 | extracted leaves |
+| own row: main function at ss, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 1.17% | gain 8 | extracted leaves |
+| own row: main function, 200 mV frame at gain 2, both cold crossings | at most 3% | 0.50% | ss, -40 C, 2.0 V | extracted leaves |
+| own row: first row after PD or a gain change | at most 1 mV | 0.17 mV | ff_hot | extracted leaves |
+| own row: the same at ff, -40 C, 2.0 V | at most 1 mV | 0.13 mV | | extracted leaves |
+| own row: the same at ss, -40 C, 2.0 V | at most 1 mV | 0.08 mV | | extracted leaves |
+| own row: read noise at FD, gain 8, 105 C | at most 400 uV | 293.1 uV | ff_hot | extracted leaves |
+| own row: phase margin at gain 8 | at least 60 deg | 81.2 deg | ff_hot | extracted leaves |
 | own row: pixel gain spread over 50 samples, sigma/mean | at most 0.5% | 0.42% | ss_cold | extracted leaves |
-| own row: read noise at ff, 105 C, 1.6 V | at most 400 uV | 311.4 uV | ff_hot, 1.6 V | extracted leaves |
+| own row: read noise at ff, 105 C, 1.6 V | at most 400 uV | 312.3 uV | ff_hot, 1.6 V | extracted leaves |
 | own row: pixel range at ff, 105 C, 1.6 V | at least 160 mV | 239 mV | ff_hot, 1.6 V | extracted leaves |
+| own row: pixel range at ff, -40 C, 2.0 V | at least 160 mV | 163 mV | ff_hot, -40 C | extracted leaves |
 | own row: lowest FD level over the frames | at least 0 mV | 335 mV | ss_cold | extracted leaves |
 | own row: FD's move between a dark frame's samples | at most 5 mV | 1.1 mV | tt | extracted leaves |
 | own row: error of a 1 ms hold, referred to FD | at most 400 uV | 69.8 uV | ss_cold | extracted leaves |
-| stretch: read noise | at most 300 uV | 307.5 uV, missed | ff_hot | extracted leaves |
+| stretch: read noise | at most 300 uV | 309.4 uV, missed | ff_hot | extracted leaves |
 | stretch: linear range | at least 250 mV | 218 mV, missed | ss_cold | extracted leaves |
 | stretch: pixel gain spread | at most 0.3% | 0.42%, missed | ss_cold | extracted leaves |
+
+The supply and temperature ranges also allow crossings that the three corners do not reach. At
+each of them `make crossings` runs the shortest bench of every block once, on the extracted leaves
+with the bias block as its schematic. The main figures are below, and the design notes give
+the whole table.
+
+| crossing | main function, gains 2, 4, 8 | first row after PD or a gain change | wake-up | pixel range | read noise |
+|---|---|---|---|---|---|
+| ss, -40 C, 2.0 V | 0.78, 0.83, 1.17% | 0.08 mV | 0.45 mV | 349 mV | 205.6 uV |
+| ff, -40 C, 2.0 V | 0.45, 0.50, 0.58% | 0.13 mV | 0.21 mV | 163 mV | 222.8 uV |
+| ff, 105 C, 1.6 V | 0.52, 0.58, 0.75% | 0.20 mV | 0.24 mV | 239 mV | 312.3 uV |
+| ss, -40 C, 1.6 V, low passives | 0.50, 0.55, 0.68% | 0.12 mV | 0.14 mV | 197 mV | 243.3 uV |
+| ff, 105 C, 2.0 V, high passives | 0.69, 0.80, 1.82% | 0.10 mV | 0.93 mV | 275 mV | 267.5 uV |
 
 Each drawn cell also passes its own configuration in signoff/ (DRC, LVS, extraction and one row
 on that cell alone). The datasheet (doc/datasheet.rst) is the user guide: the pins, the operating
