@@ -23,6 +23,16 @@ and the PGA amplifies the difference:
 
     V_OUT = VREF + (C1/C2) (V_CR - V_CS+CR)
 
+A dark pixel does not read VREF but above it. SEL's rising edge lifts C_R, the follower's gate,
+through MSF's gate capacitance as the follower's source and COL rise, but lifts C_S less, because
+its dummy gate MDUM sees COL alone. The share halves that difference, so COL falls between the PGA
+reset and the share, and the PGA multiplies the fall by C1/C2. The dark level therefore sits above
+VREF by an offset that grows with C1/C2 and differs from column to column. Take the black level
+from dark pixels, not from VREF. The main-function rows of the results are the step of a frame
+taken against a dark frame (the dark frame's held output less the bright frame's), as the chain
+bench takes it, so the offset cancels in them; no bench limits or prints the dark level against
+VREF.
+
 The charge sharing halves the signal, but it removes FD's reset noise (the same noise sits on both
 capacitors) and divides the capacitors' own kT/C noise by A squared, which is why the pixel has an
 amplifier at all. C1/C2 is 2, 4 or 8, so the gain from FD to V_OUT is (A/2) G_SF (C1/C2), about
@@ -154,8 +164,11 @@ first row.
 Operating conditions
 --------------------
 
-Every figure in this datasheet comes from benches that drive the macro as listed here. The bench
-drives every input through 1 kOhm with 2 ns edges.
+The transient benches drive the macro as listed here, every input through 1 kOhm with 2 ns edges.
+The DC and small-signal benches do not: pixel_dc (the pixel's range, its gain spread and the
+linearity yield), the noise and stability benches and the model's block decks drive copies of the
+blocks from ideal sources, with BP and SEL tied straight to VDD in each copy whose amplifier is on
+or whose follower is selected, and their figures hold for that condition.
 
 .. list-table::
    :header-rows: 1
@@ -326,12 +339,12 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - 307.1 uV
      - ff_hot
      - model
-   * - main function at typical, gains 2 and 4
+   * - main function, 100 mV step against a dark frame, at typical, gains 2 and 4
      - at most 3%
      - 0.67%
      - tt, gain 4
      - extracted leaves
-   * - main function at every corner, gains 2 and 4
+   * - main function, 100 mV step against a dark frame, at every corner, gains 2 and 4
      - at most 3%
      - 1.04%
      - ss_cold, gain 4
@@ -391,22 +404,25 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - 17.2 ns, 0.18 ns, 0
      -
      - OpenROAD
-   * - own row: main function at gain 8
+   * - own row: main function, 100 mV step against a dark frame, at gain 8
      - at most 3%
      - 1.42%
      - ss_cold
      - extracted leaves
-   * - own row: main function at ff, -40 C, 2.0 V, gains 2, 4 and 8
+   * - own row: main function, 100 mV step against a dark frame, at ff, -40 C, 2.0 V,
+       gains 2, 4 and 8
      - at most 3%
      - 0.58%
      - gain 8
      - extracted leaves
-   * - own row: main function at ss, -40 C, 2.0 V, gains 2, 4 and 8
+   * - own row: main function, 100 mV step against a dark frame, at ss, -40 C, 2.0 V,
+       gains 2, 4 and 8
      - at most 3%
      - 1.17%
      - gain 8
      - extracted leaves
-   * - own row: main function with a 200 mV frame at gain 2, at ff and ss with -40 C and 2.0 V
+   * - own row: main function, 200 mV step against a dark frame, at gain 2, at ff and ss with
+       -40 C and 2.0 V
      - at most 3%
      - 0.50%
      - ss
@@ -487,6 +503,11 @@ Unless stated otherwise the run is ``signoff run signoff/golden_column.toml``, a
      - ss_cold
      - extracted leaves
 
+The two pixel range rows, the pixel gain spread and the linearity yield come from the pixel_dc
+bench's DC transfer, whose DC copy of the pixel has BP and SEL tied straight to VDD (see under the
+crossings). The linearity rows and the stretch linear range come from the linearity bench, which
+runs the whole chain with every input through 1 kOhm.
+
 Each drawn cell also has its own row, judged on that cell's extraction alone by
 ``signoff run signoff/CELL.toml``, with zero DRC errors and an LVS match.
 
@@ -553,7 +574,7 @@ both cold crossings and the pixel's range at both ff crossings.
      - 312.3
      - 243.3
      - 267.5
-   * - main function at gains 2, 4 and 8 (%)
+   * - main function, 100 mV step against a dark frame, gains 2, 4 and 8 (%)
      - at most 3
      - 0.78, 0.83, 1.17
      - 0.45, 0.50, 0.58
@@ -596,6 +617,11 @@ both cold crossings and the pixel's range at both ff crossings.
      - 5.1
      - 21.9
 
+The pixel range in this table is the 1% linear range of the pixel_dc bench's DC transfer, taken
+with BP and SEL of the pixel's DC copy tied straight to VDD. Resistance in series with BP shrinks
+it: M1's current flows through that resistance, and its drop reads one to one as FD signal, so a
+resistive BP grid leaves less range than these figures.
+
 Sensor figures
 --------------
 
@@ -608,7 +634,9 @@ computes the figures with ``python3 -m golden_column.sensor``:
   current,
 * the noise bench on the extracted leaves at the corner's own temperature, so the read noise at tt
   and ss_cold is lower here than the 105 C figure of the results,
-* the pixel_dc bench on the extracted leaves for the 1% linear range at FD.
+* the pixel_dc bench on the extracted leaves for the 1% linear range at FD, from the DC transfer of
+  a copy of the pixel with BP and SEL tied straight to VDD. Resistance in series with BP shrinks
+  the range, and with it the linear full well and the dynamic range (see under the crossings).
 
 The FD capacitance includes M1's gate with its Miller part, the reset switch, FD's wiring and the
 bench's transfer gate while it is off. The conversion gain is q over that capacitance. The linear
@@ -712,9 +740,9 @@ The macro does not contain the photodiode, and the window that it leaves for one
 levels. FD starts a frame at its reset level (VRST less the reset switch's feedthrough) and falls
 by the signal. A pinned photodiode transfers its charge completely only while its pinning voltage
 stays below FD by a margin that your photodiode's process sets, at full scale too. The table
-gives the reset level and the lowest FD at full scale (the reset level less the 1% linear range)
-from ``make sensor`` at each corner and at the crossings, and the highest pinning voltage served
-with a 300 mV margin.
+gives the reset level and the lowest FD at full scale (the reset level less the 1% linear range,
+taken with BP and SEL on VDD as above) from ``make sensor`` at each corner and at the crossings,
+and the highest pinning voltage served with a 300 mV margin.
 
 The reset level follows M1's threshold, because the servo in gc_bias holds the amplifier's reset
 output near M2's threshold. It is highest at ff_hot and lowest at ss_cold. At ss_cold and 1.6 V
@@ -783,7 +811,8 @@ Curves
 .. figure:: pixel_dc.png
 
    DC transfer of the pixel amplifier and the follower, with the 1% linear range below the FD
-   reset level marked (``make figures``, the pixel_dc bench at each corner, extracted leaves).
+   reset level marked, BP and SEL on VDD (``make figures``, the pixel_dc bench at each corner,
+   extracted leaves).
 
 .. figure:: ptc.png
 
@@ -793,6 +822,8 @@ Curves
 .. figure:: fpn.png
 
    Column fixed-pattern noise over 256 columns from the model's mismatch spread (``make plots``).
+   It shows the spread of the gain alone, at a 100 mV FD signal, without the spread of the dark
+   level, which differs from column to column as well (see the design section).
 
 Layout
 ------

@@ -217,6 +217,12 @@ figures, which found P1 to P5, before any of it was built.
        plate rests at VREF, the level of INN.
      - own rows gain_change, gain_change_fast_cold and gain_change_slow_high_supply (the first
        row after PD and after each other gain, at gains 2, 4 and 8); main_function_fast_cold
+   * - D2
+     - A dark pixel reads above VREF (SEL's edge lifts C_R more than C_S), and pixel_dc ties BP
+       and SEL to VDD; the datasheet said neither.
+     - minor
+     - the datasheet and README state both
+     - documents alone; no row
    * - P1
      - A per-pixel self-reset level by a short from AMP to FD puts M1 and M2 in series as two
        diodes across BP. At ss_cold they need about 2.0 V against a 1.6 V supply, so the loop sits

@@ -13,6 +13,12 @@ switched-capacitor PGA, whose output is held on C3:
 
     V_OUT = VREF + (C1/C2) (V_CR - V_CS+CR)
 
+A dark pixel reads above VREF, not at it. SEL's rising edge lifts C_R, the follower's gate, more
+than C_S, the share halves the difference, and the PGA multiplies the column's fall between its
+reset and the share by C1/C2. The offset grows with C1/C2 and differs from column to column, so
+take the black level from dark pixels, not from VREF. The main-function rows below are a frame's
+step taken against a dark frame, in which the offset cancels.
+
 ```
  bench          gc_pixel                                            gc_sink, gc_pgacap, gc_ota, gc_sh
  PPD -TG-+ FD      BP (M1 source)
@@ -48,8 +54,8 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 |---|---|---|---|---|
 | read noise at FD, gain 4, 105 C | at most 400 uV | 309.4 uV | ff_hot | extracted leaves |
 | read noise from the model | at most 400 uV | 307.1 uV | ff_hot | model, extracted leaves |
-| main function at typical (gains 2 and 4) | at most 3% | 0.67% | tt, gain 4 | extracted leaves |
-| main function at every corner | at most 3% | 1.04% | ss_cold, gain 4 | extracted leaves |
+| main function, 100 mV step against a dark frame, at typical (gains 2 and 4) | at most 3% | 0.67% | tt, gain 4 | extracted leaves |
+| main function, 100 mV step against a dark frame, at every corner | at most 3% | 1.04% | ss_cold, gain 4 | extracted leaves |
 | linearity over 200 mV at 1.6 V, ss, -40 C | at most 1% | 0.82% | ss_cold | extracted leaves |
 | linearity on the joined core | at most 1% | 0.81% | ss_cold | extracted core |
 | linearity yield, 50 mismatch samples | at least 48 of 50 | 50 of 50 | ss_cold | extracted leaves |
@@ -61,10 +67,10 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 | reference start-up error | at most 1% | 0.07% | ss_cold | schematic (gc_bias) |
 | sequencer bench mismatches, unknown outputs | 0 | 0, 0 | | Icarus |
 | sequencer setup and hold slack, route violations | at least 0 ns, 0 | 17.2 ns, 0.18 ns, 0 | | OpenROAD |
-| own row: main function at gain 8 | at most 3% | 1.42% | ss_cold | extracted leaves |
-| own row: main function at ff, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 0.58% | gain 8 | extracted leaves |
-| own row: main function at ss, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 1.17% | gain 8 | extracted leaves |
-| own row: main function, 200 mV frame at gain 2, both cold crossings | at most 3% | 0.50% | ss, -40 C, 2.0 V | extracted leaves |
+| own row: main function, 100 mV step against a dark frame, at gain 8 | at most 3% | 1.42% | ss_cold | extracted leaves |
+| own row: main function, 100 mV step against a dark frame, at ff, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 0.58% | gain 8 | extracted leaves |
+| own row: main function, 100 mV step against a dark frame, at ss, -40 C, 2.0 V, gains 2, 4, 8 | at most 3% | 1.17% | gain 8 | extracted leaves |
+| own row: main function, 200 mV step against a dark frame, at gain 2, both cold crossings | at most 3% | 0.50% | ss, -40 C, 2.0 V | extracted leaves |
 | own row: first row after PD or a gain change | at most 1 mV | 0.17 mV | ff_hot | extracted leaves |
 | own row: the same at ff, -40 C, 2.0 V | at most 1 mV | 0.13 mV | | extracted leaves |
 | own row: the same at ss, -40 C, 2.0 V | at most 1 mV | 0.08 mV | | extracted leaves |
@@ -84,9 +90,12 @@ estimate from .noise plus the sampled kT/C terms, because ngspice has no periodi
 The supply and temperature ranges also allow crossings that the three corners do not reach. At
 each of them `make crossings` runs the shortest bench of every block once, on the extracted leaves
 with the bias block as its schematic. The main figures are below, and the design notes give
-the whole table.
+the whole table. The pixel range here and in the rows above, the pixel gain spread and the
+linearity yield come from the DC transfer of a copy of the pixel with BP and SEL tied straight to
+VDD. Resistance in series with BP shrinks the range, because M1's current drops across it and the
+drop reads as FD signal.
 
-| crossing | main function, gains 2, 4, 8 | first row after PD or a gain change | wake-up | pixel range | read noise |
+| crossing | main function (100 mV step against a dark frame), gains 2, 4, 8 | first row after PD or a gain change | wake-up | pixel range | read noise |
 |---|---|---|---|---|---|
 | ss, -40 C, 2.0 V | 0.78, 0.83, 1.17% | 0.08 mV | 0.45 mV | 349 mV | 205.6 uV |
 | ff, -40 C, 2.0 V | 0.45, 0.50, 0.58% | 0.13 mV | 0.21 mV | 163 mV | 222.8 uV |
