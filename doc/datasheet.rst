@@ -165,10 +165,11 @@ Operating conditions
 --------------------
 
 The transient benches drive the macro as listed here, every input through 1 kOhm with 2 ns edges.
-The DC and small-signal benches do not: pixel_dc (the pixel's range, its gain spread and the
-linearity yield), the noise and stability benches and the model's block decks drive copies of the
-blocks from ideal sources, with BP and SEL tied straight to VDD in each copy whose amplifier is on
-or whose follower is selected, and their figures hold for that condition.
+The DC and small-signal benches drive copies of the blocks instead. In pixel_dc (the pixel's range,
+its gain spread and the linearity yield) and in the noise and stability benches, each copy whose
+amplifier is on or whose follower is selected has BP and SEL tied straight to VDD, and their
+figures hold for that condition. The model's DC copy of the pixel takes BP through 1 kOhm, as the
+chain's frames do.
 
 .. list-table::
    :header-rows: 1
